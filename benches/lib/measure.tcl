@@ -1,0 +1,95 @@
+namespace eval ::raiband::measure {
+    namespace export values worst_slope end_slope band_margin rise_time phase_noise
+}
+
+# every number printed as "name = number" in a log, in order
+proc ::raiband::measure::values {text name} {
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp "^\\s*${name}\\s*=\\s*(\\S*)" $line -> word]} {
+            continue
+        }
+        if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
+            error "$name is not a number: '[string trim $line]'"
+        }
+        lappend found [expr {double($word)}]
+    }
+    if {![llength $found]} {
+        error "no line '$name = number'"
+    }
+    return $found
+}
+
+proc ::raiband::measure::CheckPairs {xs ys} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
+        error "needs two or more points with one value each, got [llength $xs] and [llength $ys]"
+    }
+    foreach x [lrange $xs 1 end] previous [lrange $xs 0 end-1] {
+        if {$x <= $previous} {
+            error "the supply points must rise: $previous then $x"
+        }
+    }
+}
+
+# largest absolute slope between neighbouring points
+proc ::raiband::measure::worst_slope {volts freqs} {
+    CheckPairs $volts $freqs
+    set worst 0.0
+    foreach v1 [lrange $volts 0 end-1] v2 [lrange $volts 1 end] f1 [lrange $freqs 0 end-1] f2 [lrange $freqs 1 end] {
+        set worst [expr {max($worst, abs(($f2 - $f1) / ($v2 - $v1)))}]
+    }
+    return $worst
+}
+
+proc ::raiband::measure::end_slope {volts freqs} {
+    CheckPairs $volts $freqs
+    return [expr {([lindex $freqs end] - [lindex $freqs 0]) / ([lindex $volts end] - [lindex $volts 0])}]
+}
+
+# how far the band lies inside the frequencies reached at the ends of the tuning window
+proc ::raiband::measure::band_margin {lowest highest {band_low 2400.0} {band_high 2484.0}} {
+    if {$lowest >= $highest} {
+        error "the lowest frequency $lowest is not below the highest $highest: the tuning folds or its ends are swapped"
+    }
+    return [expr {min($band_low - $lowest, $highest - $band_high)}]
+}
+
+# time after start at which the envelope first reaches share of its final value,
+# the final value being the mean of the last three windows
+proc ::raiband::measure::rise_time {times peaks start {share 0.9}} {
+    if {[llength $times] != [llength $peaks] || [llength $times] < 4} {
+        error "needs four or more windows with one peak each"
+    }
+    set final [expr {([lindex $peaks end] + [lindex $peaks end-1] + [lindex $peaks end-2]) / 3.0}]
+    if {$final <= 0} {
+        error "the final envelope is $final: the tank never oscillated"
+    }
+    foreach time $times peak $peaks {
+        if {$time >= $start && $peak >= $share * $final} {
+            return [expr {$time - $start}]
+        }
+    }
+    error "the envelope never reached [expr {$share * 100}]% of $final"
+}
+
+# Leeson's estimate from the tank's input-referred white noise, plus narrowband FM
+# from the low-frequency noise on the varactors' control voltage
+#   noise_a2  current noise across the tank at the carrier, A^2/Hz
+#   amplitude differential peak, V;  carrier Hz;  inductance differential, H
+#   control_v2  noise of the varactors' gate-to-well voltage at the offset, V^2/Hz
+#   gain  frequency against that voltage, Hz/V;  offset Hz
+proc ::raiband::measure::phase_noise {noise_a2 amplitude carrier inductance control_v2 gain offset} {
+    foreach {name value} [list noise_a2 $noise_a2 amplitude $amplitude carrier $carrier inductance $inductance offset $offset] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$name must be a positive number, got '$value'"
+        }
+    }
+    if {![string is double -strict $control_v2] || $control_v2 < 0 || ![string is double -strict $gain]} {
+        error "control noise and gain must be numbers, got '$control_v2' and '$gain'"
+    }
+    set pi 3.141592653589793
+    set capacitance [expr {1.0 / (pow(2 * $pi * $carrier, 2) * $inductance)}]
+    set white [expr {$noise_a2 / pow(2 * $capacitance * 2 * $pi * $offset * $amplitude, 2)}]
+    set fm [expr {$gain * $gain * $control_v2 / (2.0 * $offset * $offset)}]
+    return [expr {10 * log10($white + $fm)}]
+}

@@ -1,0 +1,41 @@
+Raiband start-up: tank amplitude after a 100 ns supply ramp from zero
+.include ../spice/raiband_vco.spice
+
+vsupply supply 0 pwl(0 0 100n {vdd})
+rsupply supply vdd 0.5
+vtune tune 0 0.9
+rtune tune vtune 2k
+
+* code 8 from the calibration logic's output cells, which ramp with the supply
+xdrive0 0 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
+xdrive1 0 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
+xdrive2 0 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
+xdrive3 vdd 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
+
+xdut vdd 0 vtune code0 code1 code2 code3 lop lon fdiv raiband_vco
+
+clop lop 0 100f
+clon lon 0 100f
+xreceive fdiv 0 0 vdd vdd fdiv_logic sky130_fd_sc_hd__buf_2
+
+* thermal noise across the tank, so that a symmetric netlist starts as silicon does:
+* 1.4 uA rms every 50 ps is 2e-22 A^2/Hz, the tank's input-referred noise from the noise bench
+inoise xdut.tp xdut.tn dc 0 trrandom(2 50p 0 1.4u 0)
+
+.control
+save xdut.tp xdut.tn
+tran 5p 500n
+let swing = abs(v(xdut.tp) - v(xdut.tn))
+let window = 0
+repeat 250
+  let from = window * 2e-9
+  let till = from + 2e-9
+  meas tran peak max swing from=$&from to=$&till
+  let till_ns = till * 1e9
+  echo window_ns = $&till_ns
+  echo peak_v = $&peak
+  let window = window + 1
+end
+rusage time
+.endc
+.end

@@ -1,0 +1,72 @@
+Raiband whole circuit: calibration from reset with the logic in d_cosim
+.include ../spice/raiband_vco.spice
+
+* 100 ns supply ramp, reset released at its end
+vsupply supply 0 pwl(0 0 100n {vdd})
+rsupply supply vdd 0.5
+vreset reset_source 0 pwl(0 0 100n 0 100.2n {vdd})
+rreset reset_source reset_pin 50
+
+* tuning held at 0.9 V by the loop filter, stepped to the window's ends once calibration is over
+vtune tune 0 pwl(0 0.9 3u 0.9 3.002u 0.3 3.1u 0.3 3.102u 1.5)
+rtune tune vtune 2k
+
+* 32 MHz reference with 200 ps edges through 50 ohm
+vreference reference_source 0 pulse(0 {vdd} 10n 200p 200p 15.425n 31.25n)
+rreference reference_source reference_pin 50
+
+* the logic's input cells
+xreceive_reference reference_pin 0 0 vdd vdd reference_cell sky130_fd_sc_hd__buf_2
+xreceive_reset reset_pin 0 0 vdd vdd reset_cell sky130_fd_sc_hd__buf_2
+xreceive_fdiv fdiv 0 0 vdd vdd fdiv_cell sky130_fd_sc_hd__buf_2
+
+* calibration logic, verilated, between bridges with short set delays
+abridge_in [reference_cell reset_cell fdiv_cell] [reference_d reset_d fdiv_d] bridge_in
+.model bridge_in adc_bridge(in_low=0.85 in_high=0.95 rise_delay=1p fall_delay=1p)
+acal [reference_d reset_d fdiv_d] [code3_d code2_d code1_d code0_d done_d] calibration
+.model calibration d_cosim(simulation="$ROOT/build/cosim/raiband_cal.so" delay=1p)
+abridge_out [code3_d code2_d code1_d code0_d done_d] [code3_logic code2_logic code1_logic code0_logic done] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef=0.9 t_rise=50p t_fall=50p)
+rdone done 0 1meg
+
+* the logic's output cells
+xdrive0 code0_logic 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
+xdrive1 code1_logic 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
+xdrive2 code2_logic 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
+xdrive3 code3_logic 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
+
+xdut vdd 0 vtune code0 code1 code2 code3 lop lon fdiv raiband_vco
+
+clop lop 0 100f
+clon lon 0 100f
+
+* thermal noise across the tank, as in the start-up bench
+inoise xdut.tp xdut.tn dc 0 trrandom(2 50p 0 1.4u 0)
+
+.control
+save xdut.tp xdut.tn done code0 code1 code2 code3
+tran 5p 3.2u
+meas tran done_at when v(done)=0.9 rise=1
+let settle = done_at * 1e6
+echo settle_us = $&settle
+meas tran bit0 find v(code0) at=2.99u
+meas tran bit1 find v(code1) at=2.99u
+meas tran bit2 find v(code2) at=2.99u
+meas tran bit3 find v(code3) at=2.99u
+let picked = (bit0 gt 0.9) + 2 * (bit1 gt 0.9) + 4 * (bit2 gt 0.9) + 8 * (bit3 gt 0.9)
+echo code = $&picked
+meas tran calibrated1 when v(xdut.tp)=v(xdut.tn) rise=1 td=2.95u
+meas tran calibrated41 when v(xdut.tp)=v(xdut.tn) rise=41 td=2.95u
+meas tran low1 when v(xdut.tp)=v(xdut.tn) rise=1 td=3.06u
+meas tran low41 when v(xdut.tp)=v(xdut.tn) rise=41 td=3.06u
+meas tran high1 when v(xdut.tp)=v(xdut.tn) rise=1 td=3.16u
+meas tran high41 when v(xdut.tp)=v(xdut.tn) rise=41 td=3.16u
+let calibrated = 40 / (calibrated41 - calibrated1) / 1e6
+let low = 40 / (low41 - low1) / 1e6
+let high = 40 / (high41 - high1) / 1e6
+echo freq_mhz = $&calibrated
+echo low_mhz = $&low
+echo high_mhz = $&high
+rusage time
+.endc
+.end

@@ -1,0 +1,71 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the
+specification, the plan and the locked limits. They reported only faults they could show with a failing case.
+The plan was fixed as below. A second reading of the plan added case S1. Each case names the bench or run that
+now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the varactor gates on the tank (about 0.65 V), gate to well runs from +0.35 to -0.85 V over the
+       window. The swing reaches inversion above 1.1 V of VTUNE, the frequency folds near 1.0 to 1.2 V, and
+       the band's top edge is missed.
+     - high
+     - Gates coupled through cap_mim_m3_1 and biased at VVAR from the bias block, so gate to well stays
+       between about +1.0 and -0.5 V and the frequency rises with VTUNE.
+     - model bench, VTUNE in 0.1 V steps at codes 0, 8 and 15 at every corner, where a fold fails the run
+   * - R2
+     - A bit kept when the count exceeds 76 lets the search end on a code near 2.488 GHz, and band coverage
+       then misses by 11 MHz.
+     - high
+     - A bit is kept when the count is at least 76, so the picked code lies between 2.400 GHz and 2.432 GHz
+       plus one step.
+     - logic bench cases at each edge of the uncertain zone in both orders, and the band_coverage row
+   * - R3
+     - Reset released at the end of the supply ramp opens the first window before the tank runs, clears
+       bit 3 and ends near 2.59 GHz at ff.
+     - high
+     - The search starts after an FDIV activity detector has seen toggles for four reference cycles. A dead
+       FDIV ends on code 8 with done asserted after a timeout.
+     - logic bench cases with FDIV late and dead, and the whole bench
+   * - R4
+     - M13 with its gate at VDD has a slope that follows electron mobility while the tail's follows the tail
+       current, so a trim at tt leaves about the uncompensated slope at ss_cold and ff_hot.
+     - high
+     - M13 is driven from a tail replica less a cascoded copy, so its slope scales with the tail current.
+     - pushing row at every corner and in the mismatch run, and ``make pushing-compare``
+   * - R5
+     - A strong-inversion beta multiplier spreads the tail current 0.55 to 1.75 times, which drives the tank
+       into its voltage limit at ff_hot and costs 3 to 6 dB of phase noise at ss_cold.
+     - medium
+     - 2.2 mA into the tank at tt, and a beta multiplier near weak inversion, which gives 0.76 to 1.33 times.
+     - startup and phase_noise rows at every corner, amplitude printed by the chain bench
+   * - R6
+     - The chain bench at code 0 and 0.3 V misses the highest frequency, so the divider is never tested at
+       its fastest input.
+     - medium
+     - The chain bench runs code 0 at 1.5 V, code 15 at 0.3 V and code 8 at 0.9 V.
+     - divide_ratio row at every corner
+   * - R7
+     - Eighteen steady-frequency runs per corner, each from a supply ramp, overrun the CI time.
+     - medium
+     - Steady-frequency runs start from the operating point with a differential kick. The model bench steps
+       code and tuning inside one transient.
+     - CI time, recorded in the bench table of the verification notes
+   * - S1
+     - Three supply points with no defined slope hide curvature. With 2442.0, 2444.5 and 2442.0 MHz at
+       1.62, 1.80 and 1.98 V the end-to-end slope is 0 MHz/V while the frequency moves at 13.9 MHz/V between
+       the first two points.
+     - high
+     - The pushing figure is the largest absolute slope between neighbouring points, over seven points from
+       1.62 to 1.98 V, each run with the same 5 ps maximum step.
+     - pushing and pushing_mismatch rows, ``make pushing-compare``, and the measurement tests

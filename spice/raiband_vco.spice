@@ -1,0 +1,39 @@
+.include raiband_inductor.spice
+
+.subckt raiband_vco VDD VSS VTUNE CODE0 CODE1 CODE2 CODE3 LOP LON FDIV
+xtank VDD VSS TP TN CT PBIAS raiband_tank
+xvaractor TP TN VTUNE VVAR VSS raiband_varactor
+xbank TP TN CODE0 CODE1 CODE2 CODE3 VOFF VDD VSS raiband_bank
+xbias VDD VSS PBIAS NBIAS VOFF VVAR VBUF CT raiband_bias
+xdivider VDD VSS TP TN NBIAS VBUF LOP LON FDIV raiband_divider
+xinductor TP TN CT VSS raiband_inductor
+
+* tank bus, core to inductor: about 150 um of 5 um met4 per side
+cwtp TP VSS 20f
+cwtn TN VSS 20f
+* tank nodes inside the blocks, until they are drawn
+cwtpi TP VSS 10f
+cwtni TN VSS 10f
+
+* centre tap to the tail and M13
+cwct CT VSS 15f
+
+* bias lines across the core
+cwpbias PBIAS VSS 15f
+cwnbias NBIAS VSS 10f
+cwvoff VOFF VSS 10f
+cwvvar VVAR VSS 10f
+cwvbuf VBUF VSS 5f
+
+* inputs from the macro's edge
+cwvtune VTUNE VSS 30f
+cwcode0 CODE0 VSS 10f
+cwcode1 CODE1 VSS 10f
+cwcode2 CODE2 VSS 10f
+cwcode3 CODE3 VSS 10f
+
+* outputs to the macro's edge
+cwlop LOP VSS 15f
+cwlon LON VSS 15f
+cwfdiv FDIV VSS 10f
+.ends raiband_vco

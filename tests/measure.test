@@ -1,0 +1,132 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. benches lib measure.tcl]
+namespace import ::raiband::measure::*
+
+proc near {expected actual} {
+    expr {abs($expected - $actual) <= 1e-6 * max(1.0, abs($expected))}
+}
+customMatch near near
+
+# the case of a second review: flat ends, a bump in the middle
+test slope-curvature {the middle moves although the ends agree} -body {
+    worst_slope {1.62 1.80 1.98} {2442.0 2444.5 2442.0}
+} -match near -result [expr {2.5 / 0.18}]
+
+test slope-end {the end-to-end slope of the same points is zero} -body {
+    end_slope {1.62 1.80 1.98} {2442.0 2444.5 2442.0}
+} -match near -result 0.0
+
+test slope-first {the steeper step first} -body {
+    worst_slope {1.0 1.1 1.2} {100.0 102.0 103.0}
+} -match near -result 20.0
+
+test slope-last {the steeper step last} -body {
+    worst_slope {1.0 1.1 1.2} {100.0 101.0 103.0}
+} -match near -result 20.0
+
+test slope-sign {a falling frequency counts by its size} -body {
+    worst_slope {1.0 1.1 1.2} {100.0 99.0 96.0}
+} -match near -result 30.0
+
+test slope-unequal-steps {neighbours at unequal spacing} -body {
+    worst_slope {1.0 1.2 1.25} {100.0 102.0 102.4}
+} -match near -result 10.0
+
+test slope-short {one point has no slope} -body {
+    worst_slope {1.8} {2442.0}
+} -returnCodes error -match glob -result {needs two or more*}
+
+test slope-lengths {a missing frequency} -body {
+    worst_slope {1.62 1.8 1.98} {2442.0 2443.0}
+} -returnCodes error -match glob -result {needs two or more*}
+
+test slope-order {supply points out of order} -body {
+    worst_slope {1.8 1.62} {2442.0 2443.0}
+} -returnCodes error -match glob -result {the supply points must rise*}
+
+test margin-low {the low end binds} -body {
+    band_margin 2390.0 2500.0
+} -match near -result 10.0
+
+test margin-high {the high end binds} -body {
+    band_margin 2380.0 2490.0
+} -match near -result 6.0
+
+test margin-miss {a band not covered is negative} -body {
+    band_margin 2410.0 2520.0
+} -match near -result -10.0
+
+test margin-swapped {the ends swapped} -body {
+    band_margin 2500.0 2390.0
+} -returnCodes error -match glob -result {*folds or its ends are swapped}
+
+# envelope 1 - exp(-t / 10 ns) from 100 ns, in 2 ns windows: 90% at 23.03 ns, first window past it at 24 ns
+set times {}
+set peaks {}
+for {set step 0} {$step < 200} {incr step} {
+    set time [expr {$step * 2.0}]
+    lappend times $time
+    lappend peaks [expr {$time < 100 ? 0.0 : 1.2 * (1 - exp(-($time - 100) / 10.0))}]
+}
+
+test rise-known {exponential envelope} -body {
+    rise_time $times $peaks 100.0
+} -match near -result 24.0
+
+test rise-late-start {measured from another start} -body {
+    rise_time $times $peaks 90.0
+} -match near -result 34.0
+
+test rise-dead {no oscillation} -body {
+    rise_time {0 1 2 3 4} {0 0 0 0 0} 0.0
+} -returnCodes error -match glob -result {*never oscillated}
+
+test rise-short {too few windows} -body {
+    rise_time {0 1} {0 1} 0.0
+} -returnCodes error -match glob -result {needs four*}
+
+# Leeson: L = (2 k T / P) (f0 / (2 Q df))^2 with P = A^2 / (2 R) and R = Q w L
+set kt [expr {1.380649e-23 * 300.15}]
+set resistance [expr {10 * 2 * 3.141592653589793 * 2.442e9 * 4e-9}]
+set leeson [expr {10 * log10(2 * $kt / (0.8 ** 2 / (2 * $resistance)) * (2.442e9 / (2 * 10 * 1e6)) ** 2)}]
+
+test noise-leeson {a lossy tank and nothing else} -body {
+    phase_noise [expr {4 * $kt / $resistance}] 0.8 2.442e9 4e-9 0.0 0.0 1e6
+} -match near -result $leeson
+
+test noise-amplitude {twice the amplitude is 6 dB better} -body {
+    expr {[phase_noise 1e-22 0.8 2.442e9 4e-9 0.0 0.0 1e6] - [phase_noise 1e-22 1.6 2.442e9 4e-9 0.0 0.0 1e6]}
+} -match near -result [expr {20 * log10(2)}]
+
+test noise-fm {frequency modulation alone} -body {
+    expr {[phase_noise 1e-40 0.8 2.442e9 4e-9 1e-16 1e8 1e6]}
+} -match near -result [expr {10 * log10(1e16 * 1e-16 / 2e12)}]
+
+test noise-missing {an empty amplitude} -body {
+    phase_noise 1e-22 {} 2.442e9 4e-9 0.0 0.0 1e6
+} -returnCodes error -match glob -result {amplitude must be a positive number*}
+
+test noise-negative {a negative noise density} -body {
+    phase_noise -1e-22 0.8 2.442e9 4e-9 0.0 0.0 1e6
+} -returnCodes error -match glob -result {noise_a2 must be*}
+
+test values-read {numbers in order} -body {
+    values "freq_mhz = 2400.5\nother = 3\n freq_mhz =  2401" freq_mhz
+} -result {2400.5 2401.0}
+
+test values-missing {no such line} -body {
+    values "other = 3" freq_mhz
+} -returnCodes error -result {no line 'freq_mhz = number'}
+
+test values-garbled {a failed measure} -body {
+    values "freq_mhz = failed" freq_mhz
+} -returnCodes error -match glob -result {freq_mhz is not a number*}
+
+test values-nan {not a number} -body {
+    values "freq_mhz = nan" freq_mhz
+} -returnCodes error -match glob -result {freq_mhz is not a number*}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]

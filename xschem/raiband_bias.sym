@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+T {@symname} -72 -6 0 0 0.3 0.3 {}
+T {@name} 135 -92 0 0 0.2 0.2 {}
+P 4 5 130 -80 -130 -80 -130 80 130 80 130 -80 {}
+B 5 147.5 -72.5 152.5 -67.5 {name=VDD dir=inout}
+L 7 130 -70 150 -70 {}
+T {VDD} 125 -74 0 1 0.2 0.2 {}
+B 5 147.5 -52.5 152.5 -47.5 {name=VSS dir=inout}
+L 7 130 -50 150 -50 {}
+T {VSS} 125 -54 0 1 0.2 0.2 {}
+B 5 147.5 -32.5 152.5 -27.5 {name=PBIAS dir=out}
+L 4 130 -30 150 -30 {}
+T {PBIAS} 125 -34 0 1 0.2 0.2 {}
+B 5 147.5 -12.5 152.5 -7.5 {name=NBIAS dir=out}
+L 4 130 -10 150 -10 {}
+T {NBIAS} 125 -14 0 1 0.2 0.2 {}
+B 5 147.5 7.5 152.5 12.5 {name=VOFF dir=out}
+L 4 130 10 150 10 {}
+T {VOFF} 125 6 0 1 0.2 0.2 {}
+B 5 147.5 27.5 152.5 32.5 {name=VVAR dir=out}
+L 4 130 30 150 30 {}
+T {VVAR} 125 26 0 1 0.2 0.2 {}
+B 5 147.5 47.5 152.5 52.5 {name=VBUF dir=out}
+L 4 130 50 150 50 {}
+T {VBUF} 125 46 0 1 0.2 0.2 {}
+B 5 147.5 67.5 152.5 72.5 {name=CT dir=inout}
+L 7 130 70 150 70 {}
+T {CT} 125 66 0 1 0.2 0.2 {}
+T {generated from raiband_bias.sch by make symbols} -130 60 0 0 0.15 0.15 {}

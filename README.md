@@ -1,0 +1,92 @@
+# Raiband
+
+Raiband is a 2.4 GHz LC VCO macro for the local oscillator of an ISM-band transceiver on SKY130. A
+four-bit binary capacitor bank, set once after reset by its SystemVerilog calibration logic, places the
+2.400 to 2.484 GHz band inside the 0.3 to 1.5 V tuning window at every corner. The macro shares its 1.8 V
+rail with digital baseband, so its main figure is supply pushing. The tank current comes from a beta
+multiplier, and a compensating transistor (M13) takes away the current that channel-length modulation adds
+to the tail as the supply rises. The tank current, and with it the tank's common mode and amplitude, then
+stays put, following the supply-independent VCO bias of "A 75-GHz PLL in 90-nm CMOS Technology"
+(ISSCC 2007, paper 23.8, the VCO section).
+
+```
+                 VDD 1.62 to 1.98 V
+                  |
+ raiband_bias --PBIAS--> tail pfet --> CT, centre tap of the 4.0 nH inductor (Q = 10)
+   |  M13 and its replica: CT to ground           |
+   |--VOFF----------------------------------> raiband_bank, 4 bits of MIM and nfet switches <-- CODE[3:0]
+   |--VVAR----------------------------------> raiband_varactor, pfets with S, D and well on VTUNE <-- VTUNE
+   |--NBIAS, VBUF--> raiband_divider: MIM coupling, CML buffer --> LOP, LON
+   |                                  CML /2, CML to CMOS, TSPC /8 --> FDIV
+ raiband_tank: cross-coupled nfet pair on TP and TN
+ raiband_cal (SystemVerilog): clk_ref 32 MHz, rst_n, FDIV --> CODE[3:0], done
+```
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VTUNE | input | tuning, 0.3 to 1.5 V; the frequency rises with it |
+| CODE0 to CODE3 | input | bank code, CMOS levels; a higher code lowers the frequency |
+| LOP, LON | output | CML LO at the tank frequency |
+| FDIV | output | CMOS clock at the tank frequency over 16 |
+
+## Results
+
+The figures below come from the signoff run of 2026-12-19 (`signoff run signoff/raiband.toml`, schematics
+with estimated wire loads, all five corners), except where a row says otherwise. The worst corner is named.
+The verdict of that run was SIGNOFF FAIL, because the rows that it missed were not yet in the pending list
+and the model bench stopped on a false fold at ff_cold (see the note "False fold in the model bench at
+ff_cold"); those rows are now listed and the bench is fixed.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| band coverage, margin at the picked code | at least 0 MHz | 9.9 MHz at ss_cold; 68.3 MHz at ff_cold from `signoff sim` of the same day | met |
+| supply pushing, worst step over 1.62 to 1.98 V | at most 8 MHz/V | 14.3 MHz/V at ff_hot, 4.0 at tt | missed, pending |
+| supply pushing, ten mismatch samples at tt | at most 8 MHz/V | 5.2 MHz/V | met |
+| calibration time, whole circuit at tt | at most 3 us | 2.60 us | met |
+| band margin after whole-circuit calibration at tt | at least 0 MHz | 82.4 MHz (code 8) | met |
+| calibration time on the model | at most 3 us | not measured, no model yet | pending |
+| start-up to 90% amplitude after the ramp | at most 200 ns | 26 ns at ss_cold and ss_hot | met |
+| bias start-up, slow ramp against fast | 95 to 105% | 100% at every corner | met |
+| bias loop gain margin | at least 6 dB | 8.56 dB at ff_hot | met |
+| phase noise at 1 MHz, estimate | at most -108 dBc/Hz | -81.5 dBc/Hz at ff_hot, -82.4 at tt | missed, pending |
+| phase noise stretch | at most -115 dBc/Hz | -81.5 dBc/Hz | missed (stretch) |
+| supply current at tt | at most 8 mA | 5.32 mA | met |
+| divide ratio at the frequency extremes | 15.9 to 16.1 | 16.000 to 16.002 at every corner | met |
+| model against transistors | at most 1% | not measured, no model yet | pending |
+| calibration logic bench | 0 failures | 0 of 2134 cases | met |
+| unknown outputs after reset in Icarus | 0 | 0 | met |
+| routing and slack of the logic | 0 violations, no negative slack | no flow yet | pending |
+
+Pushing with M13 removed is recorded in "Supply pushing with and without M13", the budget of the tuning
+window in "Tuning-window budget", and the benches with their run times in "Verification", all under doc/.
+
+## Building and testing
+
+The project needs `signoff`, the machine's sign-off command, besides ngspice 45, xschem, Verilator, Icarus
+Verilog and tclsh. `signoff` judges every figure against the specification's locked limits in
+`signoff/raiband.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in `signoff/pending`, which CI prints with the rest of the run.
+
+| Command | Does |
+|---|---|
+| `make` | netlists the five xschem leaves into build/xschem, builds the calibration logic for ngspice's d_cosim and its Verilator bench |
+| `make test` | the test command: the measurement tests, then `signoff run` on each configuration in signoff/ |
+| `make run` | the whole circuit with its logic at typical: picked code, settling time and frequency |
+| `make pushing-compare` | pushing at ss_cold, tt and ff_hot with and without M13, from a copy of the netlists |
+
+CI (`.ci/run`) installs the Debian packages it calls, checks the machine's tools and runs `make test`.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| xschem/ | the leaf schematics raiband_tank, raiband_varactor, raiband_bank, raiband_bias, raiband_divider |
+| spice/ | raiband_vco, the macro, and the inductor model |
+| rtl/, tb/ | calibration logic, its d_cosim wrapper, and its benches |
+| benches/ | ngspice decks, the command benches in Tcl, and the measurement procedures in benches/lib |
+| signoff/ | the configuration, the copied locked limits and the pending list |
+| doc/ | design review, tuning-window budget, verification notes, and a note on each design failure |
+| tests/ | measurement tests, test cases, and planted faults |
