@@ -1,9 +1,7 @@
 source [file join [file dirname [info script]] lib measure.tcl]
 namespace import ::raiband::measure::*
 
-set stream [open [file join $env(SIGNOFF_DIR) run.log]]
-set log [read $stream]
-close $stream
+set log [run_log]
 
 # three transients at 0.85, 0.95 and 0.9 V: the first two give the gain, the last the carrier
 lassign [values $log tune_v] below above

@@ -1,9 +1,7 @@
 source [file join [file dirname [info script]] lib measure.tcl]
 namespace import ::raiband::measure::*
 
-set stream [open [file join $env(SIGNOFF_DIR) run.log]]
-set log [read $stream]
-close $stream
+set log [run_log]
 
 set volts [values $log supply_v]
 set freqs [values $log freq_mhz]

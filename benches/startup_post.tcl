@@ -1,9 +1,7 @@
 source [file join [file dirname [info script]] lib measure.tcl]
 namespace import ::raiband::measure::*
 
-set stream [open [file join $env(SIGNOFF_DIR) run.log]]
-set log [read $stream]
-close $stream
+set log [run_log]
 
 # counted from the end of the supply ramp, with each window's end as its time
 set peaks [values $log peak_v]

@@ -1,9 +1,7 @@
 source [file join [file dirname [info script]] lib measure.tcl]
 namespace import ::raiband::measure::*
 
-set stream [open [file join $env(SIGNOFF_DIR) run.log]]
-set log [read $stream]
-close $stream
+set log [run_log]
 
 # the tuning steps start at 3 us, so a later calibration leaves no margin to measure
 set settle [lindex [values $log settle_us] 0]

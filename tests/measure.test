@@ -127,6 +127,23 @@ test values-nan {not a number} -body {
     values "freq_mhz = nan" freq_mhz
 } -returnCodes error -match glob -result {freq_mhz is not a number*}
 
+set folder [makeDirectory run]
+makeFile "freq_mhz = 2400.5" run.log $folder
+
+test log-read {the run log of the folder in SIGNOFF_DIR} -setup {
+    set env(SIGNOFF_DIR) $folder
+} -body {
+    values [run_log] freq_mhz
+} -result 2400.5
+
+test log-missing {no run log} -setup {
+    set env(SIGNOFF_DIR) [file join $folder absent]
+} -body {
+    run_log
+} -returnCodes error -match glob -result {couldn't open*}
+
+removeDirectory run
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -1,5 +1,13 @@
 namespace eval ::raiband::measure {
-    namespace export values worst_slope end_slope band_margin rise_time phase_noise
+    namespace export run_log values worst_slope end_slope band_margin rise_time phase_noise
+}
+
+# the log of the deck run that a post script follows
+proc ::raiband::measure::run_log {} {
+    set stream [open [file join $::env(SIGNOFF_DIR) run.log]]
+    set text [read $stream]
+    close $stream
+    return $text
 }
 
 # every number printed as "name = number" in a log, in order
