@@ -32,7 +32,8 @@ Band step and bank
 The step follows from the chord on the lower side, which must hold the band's lower edge plus a step over
 0.6 V. With f proportional to C to the power of minus one half, a bank unit of 51 fF per side against about
 2.1 pF gives 29 MHz at mid code, 37 MHz at code 0 and 22 MHz at code 15. The bank bench measures 167 fF per
-side with every bit off and 957 fF with every bit on at tt, so one unit is 52.7 fF. Its Q is 49 with every
+side with every bit off and 957 fF with every bit on at tt (``signoff sim signoff/raiband.toml bank``), so one
+unit is 52.7 fF. Its Q is 49 with every
 bit on and 17 with every bit off, where the off switches' junctions set the loss.
 
 The span must put f(code 0) above 2.432 GHz plus a step and f(code 15) below 2.400 GHz at every corner,
@@ -42,9 +43,9 @@ capacitors across the tank) was chosen so that both ends sit about equally far o
 Varactor gain
 -------------
 
-The varactor bench gives, per side at tt and 2.442 GHz, 957 fF at 0.3 V and 382 fF at 1.5 V, with the
+The varactor bench (``signoff sim signoff/raiband.toml varactor``) gives, per side at tt and 2.442 GHz, 957 fF at 0.3 V and 382 fF at 1.5 V, with the
 steepest part between 0.9 and 1.2 V because the gates sit at VVAR, about 1.25 V. On the tank's large swing
-this flattens into the following chords (model bench, signoff run of 2026-12-19, tt).
+this flattens into the following chords (model bench at tt, CI run of 2026-12-19).
 
 .. list-table::
    :header-rows: 1
@@ -56,31 +57,31 @@ this flattens into the following chords (model bench, signoff run of 2026-12-19,
      - Chord below 0.9 V
      - Chord above 0.9 V
    * - 0
-     - 2535.9 MHz
+     - 2541.7 MHz
      - 2682.9 MHz
      - 2957.5 MHz
-     - 245 MHz/V
+     - 235 MHz/V
      - 458 MHz/V
    * - 8
-     - 2321.5 MHz
+     - 2316.2 MHz
      - 2413.8 MHz
      - 2632.9 MHz
-     - 154 MHz/V
+     - 163 MHz/V
      - 365 MHz/V
    * - 15
-     - 2158.7 MHz
+     - 2154.7 MHz
      - 2232.1 MHz
      - 2412.9 MHz
-     - 122 MHz/V
+     - 129 MHz/V
      - 301 MHz/V
 
 The chord above 0.9 V is more than twice the 162 MHz/V it needs. The chord below 0.9 V meets 137 MHz/V at
-the low and middle codes and falls to 122 MHz/V at code 15, where the varactor is the smallest share of the
+the low and middle codes and falls to 129 MHz/V at code 15, where the varactor is the smallest share of the
 tank. No corner picks a code above 12. At code 12 the step is about 24 MHz, so the lower side needs
-115 MHz/V, and the model bench measured 126 MHz/V at ff_cold (signoff sim of 2026-12-19) and 157 MHz/V at
-ff_hot (signoff run of 2026-12-19). Adjacent codes overlap by about ten steps across the window.
+115 MHz/V, and the model bench measured 126 MHz/V at ff_cold and 157 MHz/V at ff_hot. Adjacent codes
+overlap by about ten steps across the window.
 
-Picked codes and margins (model bench, picked code on transistors at 0.3 and 1.5 V):
+Picked codes and margins (model bench, picked code on transistors at 0.3 and 1.5 V, CI run of 2026-12-19):
 
 .. list-table::
    :header-rows: 1
@@ -118,13 +119,12 @@ Picked codes and margins (model bench, picked code on transistors at 0.3 and 1.5
 
 The ss_cold margin of 9.9 MHz is the smallest. There the picked code's f(0.9 V) of 2460 MHz sits near the
 top of its interval, and the chord below 0.9 V is 117 MHz/V, so the lower band edge is reached with little
-to spare. The ff_cold figures are from ``signoff sim signoff/raiband.toml model --corner ff_cold``, run
-after the signoff run's model bench at that corner had stopped on a false fold (see the note on that).
+to spare.
 
 Codes at 0.9 V
 --------------
 
-Model bench at tt, signoff run of 2026-12-19:
+Model bench at tt, CI run of 2026-12-19:
 
 .. list-table::
    :header-rows: 1

@@ -13,7 +13,7 @@ Benches
 Steady-frequency benches start from the operating point with a differential kick of 0.2 V and measure from
 120 ns, when the frequency has settled within 2 MHz. Every frequency is read from tank zero crossings with a
 5 ps maximum step, because a coarser step shortens the period (see the note on the time step). The times
-below are the wall time of one run on one core in the signoff run of 2026-12-19.
+below are the wall time of one run on one core in a signoff run of 2026-12-19.
 
 .. list-table::
    :header-rows: 1
@@ -71,9 +71,9 @@ below are the wall time of one run on one core in the signoff run of 2026-12-19.
      - none
      - 20 s with its build
 
-The whole run took 74.7 min of wall time and 462 min of CPU on 8 cores, against CI's aim of 30 minutes. The
-model and whole benches set the length, and the whole bench starts only after the model and pushing runs
-have taken their cores.
+That signoff run took 74.7 min of wall time and 462 min of CPU on 8 cores, and the CI run on a fresh clone
+the same day took 74 min from start to verdict, against CI's aim of 30 minutes. The model and whole benches
+set the length, and the whole bench starts only after the model and pushing runs have taken their cores.
 
 Measurements
 ------------

@@ -34,15 +34,13 @@ stays put, following the supply-independent VCO bias of "A 75-GHz PLL in 90-nm C
 
 ## Results
 
-The figures below come from the signoff run of 2026-12-19 (`signoff run signoff/raiband.toml`, schematics
-with estimated wire loads, all five corners), except where a row says otherwise. The worst corner is named.
-The verdict of that run was SIGNOFF FAIL, because the rows that it missed were not yet in the pending list
-and the model bench stopped on a false fold at ff_cold (see the note "False fold in the model bench at
-ff_cold"); those rows are now listed and the bench is fixed.
+The figures below come from the CI run of 2026-12-19 on a fresh clone (`.ci/run`, which runs
+`signoff run signoff/raiband.toml` on schematics with estimated wire loads at all five corners). It ended
+SIGNOFF OPEN: every item that failed stands in `signoff/pending`. The worst corner is named.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| band coverage, margin at the picked code | at least 0 MHz | 9.9 MHz at ss_cold; 68.3 MHz at ff_cold from `signoff sim` of the same day | met |
+| band coverage, margin at the picked code | at least 0 MHz | 9.9 MHz at ss_cold, 84.4 at tt | met |
 | supply pushing, worst step over 1.62 to 1.98 V | at most 8 MHz/V | 14.3 MHz/V at ff_hot, 4.0 at tt | missed, pending |
 | supply pushing, ten mismatch samples at tt | at most 8 MHz/V | 5.2 MHz/V | met |
 | calibration time, whole circuit at tt | at most 3 us | 2.60 us | met |
