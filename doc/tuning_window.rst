@@ -31,10 +31,10 @@ Band step and bank
 
 The step follows from the chord on the lower side, which must hold the band's lower edge plus a step over
 0.6 V. With f proportional to C to the power of minus one half, a bank unit of 51 fF per side against about
-2.1 pF gives 29 MHz at mid code, 37 MHz at code 0 and 22 MHz at code 15. The bank bench measures 167 fF per
-side with every bit off and 957 fF with every bit on at tt (``signoff sim signoff/raiband.toml bank``), so one
-unit is 52.7 fF. Its Q is 49 with every
-bit on and 17 with every bit off, where the off switches' junctions set the loss.
+2.1 pF gives 29 MHz at mid code, 37 MHz at code 0 and 22 MHz at code 15. The bank bench
+(``signoff sim signoff/raiband.toml bank``) measures 167 fF per side with every bit off and 957 fF with every
+bit on at tt, so one unit is 52.7 fF. Its Q is 49 with every bit on and 17 with every bit off, where the off
+switches' junctions set the loss.
 
 The span must put f(code 0) above 2.432 GHz plus a step and f(code 15) below 2.400 GHz at every corner,
 with about 120 MHz of spread either way at a fixed code. The fixed capacitance in the tank (two 8.67 um MIM
@@ -43,9 +43,9 @@ capacitors across the tank) was chosen so that both ends sit about equally far o
 Varactor gain
 -------------
 
-The varactor bench (``signoff sim signoff/raiband.toml varactor``) gives, per side at tt and 2.442 GHz, 957 fF at 0.3 V and 382 fF at 1.5 V, with the
-steepest part between 0.9 and 1.2 V because the gates sit at VVAR, about 1.25 V. On the tank's large swing
-this flattens into the following chords (model bench at tt, CI run of 2026-12-19).
+The varactor bench (``signoff sim signoff/raiband.toml varactor``) gives, per side at tt and 2.442 GHz,
+957 fF at 0.3 V and 382 fF at 1.5 V, with the steepest part between 0.9 and 1.2 V because the gates sit at
+VVAR, about 1.25 V. On the tank's large swing this flattens into the following chords (model bench at tt, CI run of 2026-12-19).
 
 .. list-table::
    :header-rows: 1
