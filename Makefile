@@ -2,11 +2,13 @@ CELLS := raiband_tank raiband_varactor raiband_bank raiband_bias raiband_divider
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/raiband_*.tcl))
 
-.PHONY: all netlists symbols test run pushing-compare clean
+.PHONY: all netlists layout symbols test run pushing-compare clean
 .NOTPARALLEL:
 
-all: netlists cal-cosim cal-tb
+all: netlists layout cal-cosim cal-tb
 
 include mk/cal.mk
 
@@ -17,6 +19,14 @@ build/xschem/%.spice: xschem/%.sch
 	mkdir -p build/xschem build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem \
 	  --tcl 'set undo_type memory' $<
+	test -s $@
+
+layout: $(LAYOUTS)
+
+# each script draws one block with the kit's device generators and writes its GDS
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	test -s $@
 
 # symbols are generated from the schematics' pins, and say so in a text of their own
