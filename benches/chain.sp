@@ -19,7 +19,10 @@ xdrive1 in1 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
 xdrive2 in2 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
 xdrive3 in3 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
 
-xdut vdd 0 vtune code0 code1 code2 code3 lop lon fdiv raiband_vco
+* done held low: the filters carry no current, so the operating point is the same as after calibration
+xdone 0 0 0 vdd vdd done sky130_fd_sc_hd__buf_2
+
+xdut vdd 0 vtune code0 code1 code2 code3 lop lon fdiv done raiband_vco
 
 * mixer input and the calibration logic's input cell
 clop lop 0 100f
@@ -30,6 +33,7 @@ xreceive fdiv 0 0 vdd vdd fdiv_logic sky130_fd_sc_hd__buf_2
 .ic v(xdut.tp)=0.9 v(xdut.tn)=0.7
 
 .control
+set num_threads=1
 save xdut.tp xdut.tn fdiv vsupply#branch
 set codes = ( 0 15 8 )
 set tunes = ( 1.5 0.3 0.9 )
@@ -39,7 +43,7 @@ repeat 3
   alterparam code = $codes[$&run]
   alterparam tune = $tunes[$&run]
   reset
-  tran 5p 160n
+  tran 20p 160n 0 20p
   meas tran div1 when v(fdiv)=0.8 rise=1 td=120n
   meas tran div4 when v(fdiv)=0.8 rise=4 td=120n
   meas tran tank1 when v(xdut.tp)=v(xdut.tn) rise=1 td=120n
@@ -47,8 +51,10 @@ repeat 3
   meas tran draw avg vsupply#branch from=$&div1 to=$&div4
   let swing = v(xdut.tp) - v(xdut.tn)
   meas tran peak max swing from=$&div1 to=$&div4
-  let tank_mhz = 32 / (tank33 - tank1) / 1e6
-  let ratio = tank_mhz * (div4 - div1) / 3e-6
+  * trapezoidal integration at a fixed step h reads atan(pi f h) / (pi h) for a true f
+  let raw = 32 / (tank33 - tank1)
+  let tank_mhz = tan(pi * raw * 20e-12) / (pi * 20e-12) / 1e6
+  let ratio = raw * (div4 - div1) / 3
   let supply = -1000 * draw
   echo code $codes[$&run] at $tunes[$&run] V
   echo tank_mhz = $&tank_mhz

@@ -15,11 +15,16 @@ set root [pwd]
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set seed [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne "" ? $env(SIGNOFF_SEED) : 1}]
+set sweep [expr {[llength $argv] ? [lindex $argv 0] : "short"}]
+if {$sweep ni {short full}} {
+    fail "the sweep is short or full, not '$sweep'"
+}
+set step 20e-12
 
 # one ngspice run of a tank schedule: code and tuning steps as (time code tune settle) rows,
 # with a frequency measured in each step once it has settled
 proc simulate {name schedule} {
-    global root folder vdd env
+    global root folder vdd env step
     set previous_code [lindex $schedule 0 1]
     set previous_tune [lindex $schedule 0 2]
     set pwl(tune) "0 $previous_tune"
@@ -48,18 +53,19 @@ proc simulate {name schedule} {
         append deck "vcode$bit in$bit 0 pwl($pwl($bit))\n"
         append deck "xdrive$bit in$bit 0 0 vdd vdd code$bit sky130_fd_sc_hd__buf_2\n"
     }
-    append deck "xdut vdd 0 vtune code0 code1 code2 code3 lop lon fdiv raiband_vco\n"
+    append deck "xdone 0 0 0 vdd vdd done sky130_fd_sc_hd__buf_2\n"
+    append deck "xdut vdd 0 vtune code0 code1 code2 code3 lop lon fdiv done raiband_vco\n"
     append deck "clop lop 0 100f\nclon lon 0 100f\n"
     append deck "xreceive fdiv 0 0 vdd vdd fdiv_logic sky130_fd_sc_hd__buf_2\n"
     append deck ".ic v(xdut.tp)=0.9 v(xdut.tn)=0.7\n"
-    append deck ".control\nsave xdut.tp xdut.tn\ntran 5p $end\n"
-    set step 0
+    append deck ".control\nset num_threads=1\nsave xdut.tp xdut.tn\ntran $step $end 0 $step\n"
+    set point 0
     foreach row $schedule {
         set from [expr {[lindex $row 0] + [lindex $row 3]}]
-        append deck "meas tran first$step when v(xdut.tp)=v(xdut.tn) rise=1 td=$from\n"
-        append deck "meas tran last$step when v(xdut.tp)=v(xdut.tn) rise=33 td=$from\n"
-        append deck "let freq = 32 / (last$step - first$step) / 1e6\necho step_mhz = \$&freq\n"
-        incr step
+        append deck "meas tran first$point when v(xdut.tp)=v(xdut.tn) rise=1 td=$from\n"
+        append deck "meas tran last$point when v(xdut.tp)=v(xdut.tn) rise=33 td=$from\n"
+        append deck "let freq = 32 / (last$point - first$point) / 1e6\necho step_mhz = \$&freq\n"
+        incr point
     }
     append deck "rusage time\n.endc\n.end\n"
 
@@ -82,44 +88,54 @@ proc simulate {name schedule} {
     if {[llength $found] != [llength $schedule]} {
         fail "$name measured [llength $found] of [llength $schedule] steps"
     }
-    return $found
+    set corrected {}
+    foreach freq $found {
+        lappend corrected [expr {[corrected_frequency [expr {$freq * 1e6}] $step] / 1e6}]
+    }
+    return $corrected
 }
 
-# every code at 0.9 V, then the window at codes 0, 8 and 15 in 0.1 V steps. A code change moves the
-# bank's plates and needs 50 ns and a tuning step 25 ns. The kick at the start and each jump of code and
-# tuning together get 120 ns, because the window's low end is nearly flat and a drift there reads as a fold.
-set schedule [list [list 0 0 0.9 120e-9]]
-set time 140e-9
+# every code at 0.9 V, then the window at codes 0, 8 and 15: in 0.1 V steps for the full sweep, and at
+# 0.3 and 0.6 V and then in 0.1 V steps from 0.9 V in the short one, because the swing reaches inversion
+# only at the top. A code change moves the bank's plates and VOFF, and VVAR's filter capacitor takes up
+# the varactor gates' charge after a tuning step, so a code gets 80 ns and a step 50 ns. A jump of code
+# and tuning together gets 150 ns, because the window's low end is nearly flat and a drift there reads as
+# a fold.
+set schedule [list [list 0 0 0.9 150e-9]]
+set time 170e-9
 for {set code 1} {$code < 16} {incr code} {
-    lappend schedule [list $time $code 0.9 50e-9]
-    set time [expr {$time + 68e-9}]
+    lappend schedule [list $time $code 0.9 80e-9]
+    set time [expr {$time + 98e-9}]
 }
 set tunes {}
-for {set step 0} {$step <= 12} {incr step} {
-    lappend tunes [expr {0.3 + 0.1 * $step}]
+for {set tenth 3} {$tenth <= 15} {incr tenth} {
+    if {$sweep eq "full" || $tenth == 3 || $tenth == 6 || $tenth >= 9} {
+        lappend tunes [expr {$tenth / 10.0}]
+    }
 }
 foreach code {0 8 15} {
-    lappend schedule [list $time $code [lindex $tunes 0] 120e-9]
-    set time [expr {$time + 138e-9}]
+    lappend schedule [list $time $code [lindex $tunes 0] 150e-9]
+    set time [expr {$time + 168e-9}]
     foreach tune [lrange $tunes 1 end] {
-        lappend schedule [list $time $code $tune 25e-9]
-        set time [expr {$time + 43e-9}]
+        lappend schedule [list $time $code $tune 50e-9]
+        set time [expr {$time + 68e-9}]
     }
 }
 set measured [simulate sweep $schedule]
 set table [lrange $measured 0 15]
 
 set index 16
+set points [llength $tunes]
 foreach code {0 8 15} {
-    set curve [lrange $measured $index [expr {$index + 12}]]
+    set curve [lrange $measured $index [expr {$index + $points - 1}]]
     foreach low [lrange $curve 0 end-1] high [lrange $curve 1 end] tune [lrange $tunes 0 end-1] {
         if {$high <= $low} {
-            fail "the tuning folds at code $code: [format %.1f $low] MHz at $tune V, [format %.1f $high] MHz 0.1 V higher"
+            fail "the tuning folds at code $code: [format %.1f $low] MHz at $tune V, [format %.1f $high] MHz at the next point"
         }
     }
     puts "window_low_code${code}_mhz = [format %.2f [lindex $curve 0]]"
     puts "window_high_code${code}_mhz = [format %.2f [lindex $curve end]]"
-    incr index 13
+    incr index $points
 }
 for {set code 0} {$code < 16} {incr code} {
     puts "code_mhz = [format %.2f [lindex $table $code]]"
@@ -139,7 +155,7 @@ if {![regexp -line {^code = (\d+)$} $playback -> picked]} {
 puts "code = $picked"
 
 # the picked code at the window's ends, each from its own settling
-set ends [simulate ends [list [list 0 $picked 0.3 120e-9] [list 140e-9 $picked 1.5 50e-9]]]
+set ends [simulate ends [list [list 0 $picked 0.3 150e-9] [list 170e-9 $picked 1.5 80e-9]]]
 lassign $ends low high
 puts "low_mhz = [format %.2f $low]"
 puts "high_mhz = [format %.2f $high]"

@@ -1,6 +1,7 @@
-Raiband phase noise: an estimate from .noise at the operating point, with the carrier from a transient
+Raiband phase noise: an estimate from .noise at the operating point, with the carrier and each sensitivity from transients
 .include ../spice/raiband_vco.spice
-.param tune=0.9
+.param tune=0.9 quiet=0 tap_extra=0 voff_extra=0
+.param kcontrol=0 kcurrent=0 kvoff=0
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
@@ -8,57 +9,120 @@ vtune tune_source 0 dc {tune} ac 0
 * the loop filter's noise belongs to the loop, so its resistance is kept and its noise is not
 rtune tune_source vtune 2k noisy=0
 
-* code 8 from the calibration logic's output cells
+* code 0, where the varactors take the largest share of the tank and every FM term is largest
 xdrive0 0 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
 xdrive1 0 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
 xdrive2 0 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
-xdrive3 vdd 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
+xdrive3 0 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
 
-xdut vdd 0 vtune code0 code1 code2 code3 lop lon fdiv raiband_vco
+* done low for the transients, so the filters follow at once, and high for .noise
+vdone done_source 0 {vdd*quiet}
+xdone done_source 0 0 vdd vdd done sky130_fd_sc_hd__buf_2
+
+xdut vdd 0 vtune code0 code1 code2 code3 lop lon fdiv done raiband_vco
 
 clop lop 0 100f
 clon lon 0 100f
 xreceive fdiv 0 0 vdd vdd fdiv_logic sky130_fd_sc_hd__buf_2
 
-* test current across the tank, for its input-referred noise
+* test currents: across the tank for its input-referred noise, into the centre tap and into VOFF
 iinject xdut.tp xdut.tn dc 0 ac 1
+itap 0 xdut.ct dc {tap_extra}
+ivoff 0 xdut.voff dc {voff_extra}
+
 * the varactors' control voltage, their gates' mean less their wells
 bcontrol control 0 v=(v(xdut.xvaractor.gp)+v(xdut.xvaractor.gn))/2-v(vtune)
+* the current that the tail and M13 deliver into the inductor's centre tap
+htap tank_current 0 v.xdut.xinductor.vtap 1
+* every low-frequency path in hertz, so that correlated sources add in amplitude
+bfm fm 0 v={kcontrol}*v(control)+{kcurrent}*v(tank_current)+{kvoff}*v(xdut.voff)
 
 .ic v(xdut.tp)=0.9 v(xdut.tn)=0.7
 
 .control
-save xdut.tp xdut.tn
-set tunes = ( 0.85 0.95 0.9 )
+set num_threads=1
+save xdut.tp xdut.tn control tank_current xdut.voff
+
+* carrier, then each path moved on its own: tuning, tank current, VOFF
+let step = 20e-12
+set tunes = ( 0.9 0.85 0.95 0.9 0.9 )
+set taps = ( 0 0 0 20u 0 )
+set voffs = ( 0 0 0 0 20u )
+set freqs = ( )
+set controls = ( )
+set currents = ( )
+set offs = ( )
 let run = 0
-let carrier_at_tune = 0
-repeat 3
+repeat 5
   let run = run + 1
   alterparam tune = $tunes[$&run]
+  alterparam tap_extra = $taps[$&run]
+  alterparam voff_extra = $voffs[$&run]
   reset
-  tran 5p 140n
+  tran $&step 160n 0 $&step
   meas tran edge1 when v(xdut.tp)=v(xdut.tn) rise=1 td=120n
   meas tran edge41 when v(xdut.tp)=v(xdut.tn) rise=41 td=120n
+  meas tran mean_control avg v(control) from=$&edge1 to=$&edge41
+  meas tran mean_current avg v(tank_current) from=$&edge1 to=$&edge41
+  meas tran mean_voff avg v(xdut.voff) from=$&edge1 to=$&edge41
   let swing = v(xdut.tp) - v(xdut.tn)
-  meas tran peak max swing from=120n to=140n
-  let carrier = 40 / (edge41 - edge1)
-  echo tune_v = $tunes[$&run]
-  echo carrier_hz = $&carrier
-  let carrier_at_tune = carrier
-  echo amplitude_v = $&peak
+  meas tran peak max swing from=$&edge1 to=$&edge41
+  * trapezoidal integration at a fixed step h reads atan(pi f h) / (pi h) for a true f
+  let raw = 40 / (edge41 - edge1)
+  let freq = tan(pi * raw * step) / (pi * step)
+  set freqs = ( $freqs $&freq )
+  set controls = ( $controls $&mean_control )
+  set currents = ( $currents $&mean_current )
+  set offs = ( $offs $&mean_voff )
+  if run eq 1
+    set amplitude = $&peak
+  end
   destroy all
 end
 
-* white noise at the carrier, referred to a current across the tank
+let carrier = $freqs[1]
+let gain_control = ($freqs[3] - $freqs[2]) / ($controls[3] - $controls[2])
+let gain_current = ($freqs[4] - $freqs[1]) / ($currents[4] - $currents[1])
+let gain_voff = ($freqs[5] - $freqs[1]) / ($offs[5] - $offs[1])
+echo carrier_hz = $&carrier
+echo amplitude_v = $amplitude
+echo control_hz_per_v = $&gain_control
+echo current_hz_per_a = $&gain_current
+echo voff_hz_per_v = $&gain_voff
+
+* the filters in, as after calibration
+alterparam tune = 0.9
+alterparam tap_extra = 0
+alterparam voff_extra = 0
+alterparam quiet = 1
+alterparam kcontrol = $&gain_control
+alterparam kcurrent = $&gain_current
+alterparam kvoff = $&gain_voff
+reset
 op
-noise v(xdut.tp, xdut.tn) iinject lin 1 $&carrier_at_tune $&carrier_at_tune
+
+* white noise at the carrier, referred to a current across the tank
+noise v(xdut.tp, xdut.tn) iinject lin 1 $&carrier $&carrier
 let tank = inoise_spectrum^2
 echo tank_noise_a2 = $&tank
+destroy all
 
-* low-frequency noise on the varactors' control voltage at the offset
+* low-frequency noise at the offset, each path and their correlated sum
 noise v(control) vtune lin 1 1e6 1e6
-let varactor = onoise_spectrum^2
-echo control_noise_v2 = $&varactor
+let control_noise = onoise_spectrum^2
+echo control_noise_v2 = $&control_noise
+destroy all
+noise v(tank_current) vtune lin 1 1e6 1e6
+let current_noise = onoise_spectrum^2
+echo current_noise_a2 = $&current_noise
+destroy all
+noise v(xdut.voff) vtune lin 1 1e6 1e6
+let voff_noise = onoise_spectrum^2
+echo voff_noise_v2 = $&voff_noise
+destroy all
+noise v(fm) vtune lin 1 1e6 1e6
+let fm_noise = onoise_spectrum^2
+echo fm_noise_hz2 = $&fm_noise
 rusage time
 .endc
 .end

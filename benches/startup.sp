@@ -12,7 +12,10 @@ xdrive1 0 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
 xdrive2 0 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
 xdrive3 vdd 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
 
-xdut vdd 0 vtune code0 code1 code2 code3 lop lon fdiv raiband_vco
+* done from the calibration logic's output cell, low while the logic is in reset
+xdone 0 0 0 vdd vdd done sky130_fd_sc_hd__buf_2
+
+xdut vdd 0 vtune code0 code1 code2 code3 lop lon fdiv done raiband_vco
 
 clop lop 0 100f
 clon lon 0 100f
@@ -23,8 +26,9 @@ xreceive fdiv 0 0 vdd vdd fdiv_logic sky130_fd_sc_hd__buf_2
 inoise xdut.tp xdut.tn dc 0 trrandom(2 50p 0 1.4u 0)
 
 .control
+set num_threads=1
 save xdut.tp xdut.tn
-tran 5p 500n
+tran 20p 500n 0 20p
 let swing = abs(v(xdut.tp) - v(xdut.tn))
 let window = 0
 repeat 250

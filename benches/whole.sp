@@ -25,9 +25,8 @@ abridge_in [reference_cell reset_cell fdiv_cell] [reference_d reset_d fdiv_d] br
 .model bridge_in adc_bridge(in_low=0.85 in_high=0.95 rise_delay=1p fall_delay=1p)
 acal [reference_d reset_d fdiv_d] [code3_d code2_d code1_d code0_d done_d] calibration
 .model calibration d_cosim(simulation="$ROOT/build/cosim/raiband_cal.so" delay=1p)
-abridge_out [code3_d code2_d code1_d code0_d done_d] [code3_logic code2_logic code1_logic code0_logic done] bridge_out
+abridge_out [code3_d code2_d code1_d code0_d done_d] [code3_logic code2_logic code1_logic code0_logic done_logic] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef=0.9 t_rise=50p t_fall=50p)
-rdone done 0 1meg
 
 * the logic's output cells
 xdrive0 code0_logic 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
@@ -35,7 +34,12 @@ xdrive1 code1_logic 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
 xdrive2 code2_logic 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
 xdrive3 code3_logic 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
 
-xdut vdd 0 vtune code0 code1 code2 code3 lop lon fdiv raiband_vco
+* done brings the filters in. The bench takes it low again before the tuning steps, because after a
+* 0.6 V step the filtered varactor bias needs tens of microseconds to settle.
+vhold hold 0 pwl(0 {vdd} 2.97u {vdd} 2.972u 0)
+xdone done_logic hold 0 0 vdd vdd done sky130_fd_sc_hd__and2_1
+
+xdut vdd 0 vtune code0 code1 code2 code3 lop lon fdiv done raiband_vco
 
 clop lop 0 100f
 clon lon 0 100f
@@ -44,27 +48,51 @@ clon lon 0 100f
 inoise xdut.tp xdut.tn dc 0 trrandom(2 50p 0 1.4u 0)
 
 .control
-save xdut.tp xdut.tn done code0 code1 code2 code3
-tran 5p 3.2u
+set num_threads=1
+save xdut.tp xdut.tn done code0 code1 code2 code3 xdut.vvar xdut.xbias.vvar_raw xdut.pbias xdut.xbias.pbias_source
++ xdut.xbias.m13_quiet xdut.xbias.m13_gate xdut.voff xdut.xbias.voff_source
+tran 20p 3.2u 0 20p
 meas tran done_at when v(done)=0.9 rise=1
 let settle = done_at * 1e6
 echo settle_us = $&settle
-meas tran bit0 find v(code0) at=2.99u
-meas tran bit1 find v(code1) at=2.99u
-meas tran bit2 find v(code2) at=2.99u
-meas tran bit3 find v(code3) at=2.99u
+meas tran bit0 find v(code0) at=2.96u
+meas tran bit1 find v(code1) at=2.96u
+meas tran bit2 find v(code2) at=2.96u
+meas tran bit3 find v(code3) at=2.96u
 let picked = (bit0 gt 0.9) + 2 * (bit1 gt 0.9) + 4 * (bit2 gt 0.9) + 8 * (bit3 gt 0.9)
 echo code = $&picked
-meas tran calibrated1 when v(xdut.tp)=v(xdut.tn) rise=1 td=2.95u
-meas tran calibrated41 when v(xdut.tp)=v(xdut.tn) rise=41 td=2.95u
+
+* each filter resistor carries no current, so the filters come in with no step
+meas tran across_vvar find v(xdut.xbias.vvar_raw,xdut.vvar) when v(done)=0.9 rise=1
+meas tran across_pbias find v(xdut.xbias.pbias_source,xdut.pbias) when v(done)=0.9 rise=1
+meas tran across_m13 find v(xdut.xbias.m13_gate,xdut.xbias.m13_quiet) when v(done)=0.9 rise=1
+meas tran across_voff find v(xdut.xbias.voff_source,xdut.voff) when v(done)=0.9 rise=1
+let filter_vvar_mv = 1000 * abs(across_vvar)
+let filter_pbias_mv = 1000 * abs(across_pbias)
+let filter_m13_mv = 1000 * abs(across_m13)
+let filter_voff_mv = 1000 * abs(across_voff)
+echo filter_vvar_mv = $&filter_vvar_mv
+echo filter_pbias_mv = $&filter_pbias_mv
+echo filter_m13_mv = $&filter_m13_mv
+echo filter_voff_mv = $&filter_voff_mv
+
+* the calibrated frequency just before done and 300 ns after it
+let before = done_at - 20n
+let after = done_at + 300n
+meas tran before1 when v(xdut.tp)=v(xdut.tn) rise=1 td=$&before
+meas tran before41 when v(xdut.tp)=v(xdut.tn) rise=41 td=$&before
+meas tran after1 when v(xdut.tp)=v(xdut.tn) rise=1 td=$&after
+meas tran after41 when v(xdut.tp)=v(xdut.tn) rise=41 td=$&after
 meas tran low1 when v(xdut.tp)=v(xdut.tn) rise=1 td=3.06u
 meas tran low41 when v(xdut.tp)=v(xdut.tn) rise=41 td=3.06u
 meas tran high1 when v(xdut.tp)=v(xdut.tn) rise=1 td=3.16u
 meas tran high41 when v(xdut.tp)=v(xdut.tn) rise=41 td=3.16u
-let calibrated = 40 / (calibrated41 - calibrated1) / 1e6
+let before_mhz = 40 / (before41 - before1) / 1e6
+let after_mhz = 40 / (after41 - after1) / 1e6
 let low = 40 / (low41 - low1) / 1e6
 let high = 40 / (high41 - high1) / 1e6
-echo freq_mhz = $&calibrated
+echo before_mhz = $&before_mhz
+echo after_mhz = $&after_mhz
 echo low_mhz = $&low
 echo high_mhz = $&high
 rusage time

@@ -5,8 +5,11 @@ ln nn TN {half}
 kpn lp ln {coupling}
 
 * series loss per half: Q = 10 at 2.442 GHz
-rp np CT {loss}
-rn nn CT {loss}
+rp np tap {loss}
+rn nn tap {loss}
+
+* zero-volt probe of the current into the centre tap, for the noise bench
+vtap tap CT 0
 
 * winding capacitance to the substrate, per side
 cp TP VSS {shunt}

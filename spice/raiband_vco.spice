@@ -1,12 +1,15 @@
 .include raiband_inductor.spice
 
-.subckt raiband_vco VDD VSS VTUNE CODE0 CODE1 CODE2 CODE3 LOP LON FDIV
+.subckt raiband_vco VDD VSS VTUNE CODE0 CODE1 CODE2 CODE3 LOP LON FDIV DONE
 xtank VDD VSS TP TN CT PBIAS raiband_tank
 xvaractor TP TN VTUNE VVAR VSS raiband_varactor
 xbank TP TN CODE0 CODE1 CODE2 CODE3 VOFF VDD VSS raiband_bank
-xbias VDD VSS PBIAS NBIAS VOFF VVAR VBUF CT raiband_bias
+xbias VDD VSS PBIAS NBIAS VOFF VVAR VBUF m13_drain DONE raiband_bias
 xdivider VDD VSS TP TN NBIAS VBUF LOP LON FDIV raiband_divider
 xinductor TP TN CT VSS raiband_inductor
+
+* zero-volt probe of the compensating current, which the benches print
+vm13 CT m13_drain 0
 
 * tank bus, core to inductor: about 150 um of 5 um met4 per side
 cwtp TP VSS 20f
@@ -31,6 +34,7 @@ cwcode0 CODE0 VSS 10f
 cwcode1 CODE1 VSS 10f
 cwcode2 CODE2 VSS 10f
 cwcode3 CODE3 VSS 10f
+cwdone DONE VSS 10f
 
 * outputs to the macro's edge
 cwlop LOP VSS 15f

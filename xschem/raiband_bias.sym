@@ -30,4 +30,7 @@ T {VBUF} 125 46 0 1 0.2 0.2 {}
 B 5 147.5 67.5 152.5 72.5 {name=CT dir=inout}
 L 7 130 70 150 70 {}
 T {CT} 125 66 0 1 0.2 0.2 {}
+B 5 -152.5 -72.5 -147.5 -67.5 {name=DONE dir=in}
+L 4 -150 -70 -130 -70 {}
+T {DONE} -125 -74 0 0 0.2 0.2 {}
 T {generated from raiband_bias.sch by make symbols} -130 60 0 0 0.15 0.15 {}

@@ -13,7 +13,7 @@ T {tank current plus the share that M13 takes} 360 -240 0 0 0.2 0.2 {}
 T {fixed capacitance} 560 -120 0 0 0.3 0.3 {}
 T {differential, so a quarter of the area of two grounded caps} 560 60 0 0 0.2 0.2 {}
 T {drawn in both orientations to keep the plates symmetric} 560 80 0 0 0.2 0.2 {}
-T {sets f(0) and f(15) equally far outside 2.400 to 2.469 GHz at tt} 560 100 0 0 0.2 0.2 {}
+T {f(0) above 2.432 GHz plus a step and f(15) below 2.400 GHz, equal margins at tt} 560 100 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 -370 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} 0 -340 0 0 {name=p3 lab=TP}

@@ -8,7 +8,7 @@ T {coupling} 160 -160 0 0 0.3 0.3 {}
 T {bottom plate on the tank, so its parasitic only adds fixed capacitance} 120 -140 0 0 0.2 0.2 {}
 T {about 2.7 pF, 1.4 times the varactor's largest capacitance} 120 -120 0 0 0.2 0.2 {}
 T {gate bias} 440 -160 0 0 0.3 0.3 {}
-T {2 kohm lets the gates settle within 60 ns} 400 -140 0 0 0.2 0.2 {}
+T {2 kohm at 1.41 um, a width the kit draws, lets the gates settle within 60 ns} 400 -140 0 0 0.2 0.2 {}
 T {lower noise than 5 kohm, for 3% of the amplitude} 400 -120 0 0 0.2 0.2 {}
 T {varactors} 160 180 0 0 0.3 0.3 {}
 T {gate to well stays between about +1.0 and -0.5 V, short of inversion} 120 200 0 0 0.2 0.2 {}
@@ -25,11 +25,11 @@ C {devices/lab_pin.sym} 200 -10 0 1 {name=l2 lab=TP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -40 0 0 {name=C2 W=36.6 L=36.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -70 0 1 {name=l3 lab=GN}
 C {devices/lab_pin.sym} 300 -10 0 1 {name=l4 lab=TN}
-C {sky130_fd_pr/res_high_po.sym} 480 -40 0 0 {name=R1 W=1 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 480 -40 0 0 {name=R1 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 -70 0 1 {name=l5 lab=VVAR}
 C {devices/lab_pin.sym} 480 -10 0 1 {name=l6 lab=GP}
 C {devices/lab_pin.sym} 460 -40 0 0 {name=l7 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 580 -40 0 0 {name=R2 W=1 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 580 -40 0 0 {name=R2 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 580 -70 0 1 {name=l8 lab=VVAR}
 C {devices/lab_pin.sym} 580 -10 0 1 {name=l9 lab=GN}
 C {devices/lab_pin.sym} 560 -40 0 0 {name=l10 lab=VSS}

@@ -1,5 +1,6 @@
 namespace eval ::raiband::measure {
-    namespace export run_log values worst_slope end_slope band_margin rise_time phase_noise
+    namespace export run_log values worst_slope end_slope band_margin rise_time corrected_frequency \
+        white_noise_dbc fm_noise_dbc power_sum_dbc
 }
 
 # the log of the deck run that a post script follows
@@ -80,24 +81,56 @@ proc ::raiband::measure::rise_time {times peaks start {share 0.9}} {
     error "the envelope never reached [expr {$share * 100}]% of $final"
 }
 
-# Leeson's estimate from the tank's input-referred white noise, plus narrowband FM
-# from the low-frequency noise on the varactors' control voltage
-#   noise_a2  current noise across the tank at the carrier, A^2/Hz
-#   amplitude differential peak, V;  carrier Hz;  inductance differential, H
-#   control_v2  noise of the varactors' gate-to-well voltage at the offset, V^2/Hz
-#   gain  frequency against that voltage, Hz/V;  offset Hz
-proc ::raiband::measure::phase_noise {noise_a2 amplitude carrier inductance control_v2 gain offset} {
-    foreach {name value} [list noise_a2 $noise_a2 amplitude $amplitude carrier $carrier inductance $inductance offset $offset] {
+# the true frequency behind one read from a trapezoidal run at a fixed step, which reads
+# atan(pi f h) / (pi h) for a true f
+proc ::raiband::measure::corrected_frequency {measured step} {
+    foreach {name value} [list measured $measured step $step] {
         if {![string is double -strict $value] || $value <= 0} {
             error "$name must be a positive number, got '$value'"
         }
     }
-    if {![string is double -strict $control_v2] || $control_v2 < 0 || ![string is double -strict $gain]} {
-        error "control noise and gain must be numbers, got '$control_v2' and '$gain'"
+    set pi 3.141592653589793
+    if {$measured * $step >= 0.5} {
+        error "a step of $step s cannot resolve $measured Hz"
     }
+    return [expr {tan($pi * $measured * $step) / ($pi * $step)}]
+}
+
+proc ::raiband::measure::CheckPositive {pairs} {
+    foreach {name value} $pairs {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$name must be a positive number, got '$value'"
+        }
+    }
+}
+
+# Leeson's estimate from the tank's input-referred white noise
+#   noise_a2  current noise across the tank at the carrier, A^2/Hz
+#   amplitude differential peak, V;  carrier Hz;  inductance differential, H;  offset Hz
+proc ::raiband::measure::white_noise_dbc {noise_a2 amplitude carrier inductance offset} {
+    CheckPositive [list noise_a2 $noise_a2 amplitude $amplitude carrier $carrier inductance $inductance offset $offset]
     set pi 3.141592653589793
     set capacitance [expr {1.0 / (pow(2 * $pi * $carrier, 2) * $inductance)}]
-    set white [expr {$noise_a2 / pow(2 * $capacitance * 2 * $pi * $offset * $amplitude, 2)}]
-    set fm [expr {$gain * $gain * $control_v2 / (2.0 * $offset * $offset)}]
-    return [expr {10 * log10($white + $fm)}]
+    return [expr {10 * log10($noise_a2 / pow(2 * $capacitance * 2 * $pi * $offset * $amplitude, 2))}]
+}
+
+# narrowband FM from the noise of the frequency itself, Hz^2/Hz at the offset
+proc ::raiband::measure::fm_noise_dbc {frequency_noise offset} {
+    CheckPositive [list frequency_noise $frequency_noise offset $offset]
+    return [expr {10 * log10($frequency_noise / (2.0 * $offset * $offset))}]
+}
+
+# uncorrelated terms in dBc/Hz added as powers
+proc ::raiband::measure::power_sum_dbc {args} {
+    if {![llength $args]} {
+        error "needs one or more terms"
+    }
+    set sum 0.0
+    foreach term $args {
+        if {![string is double -strict $term]} {
+            error "a term must be a number, got '$term'"
+        }
+        set sum [expr {$sum + pow(10, $term / 10.0)}]
+    }
+    return [expr {10 * log10($sum)}]
 }
