@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/raiband_*.tcl))
 
-.PHONY: all netlists layout symbols test run pushing-compare clean
+.PHONY: all netlists layout symbols test run pushing-compare crossed-corners timestep-compare fold-sweep clean
 .NOTPARALLEL:
 
 all: netlists layout cal-cosim cal-tb
@@ -59,7 +59,38 @@ pushing-compare: all $(CELLS:%=build/nom13/%.spice)
 	-signoff sim signoff/raiband.toml pushing --corner ss_cold,tt,ff_hot --samples 0 \
 	  --out build/pushing/without_m13 -D netlists=build/nom13 > build/pushing/without_m13.log 2>&1
 	@for case in with_m13 without_m13; do echo "$$case:"; grep '^pushing ' build/pushing/$$case.log \
-	  | sed 's/:.*end_to_end_mhz_per_v=/: end to end /; s/, mhz_per_v=/ MHz\/V, worst step /; s/$$/ MHz\/V/'; done
+	  | sed 's/:.*end_to_end_mhz_per_v=/: end to end /; s/, mhz_per_v=/ MHz\/V, worst step /; s/, m13_least_ma=.*//; s/$$/ MHz\/V/'; done
+
+# each block's shortest bench at the crossed corners; failures are reported, not fatal
+CROSSED_BENCHES := tank_gm varactor_ratio bank_weight divider bias_start bias_loop pushing
+CROSSED_CORNERS := ss_high_supply_cold,ss_high_supply_hot,ff_low_supply_cold,ff_low_supply_hot,\
+  ss_low_rc_cold,ss_low_rc_hot,ff_high_rc_cold,ff_high_rc_hot
+
+crossed-corners: all
+	mkdir -p build/crossed
+	-for bench in $(CROSSED_BENCHES); do signoff sim benches/crossed.toml $$bench --corner $(CROSSED_CORNERS) \
+	  --out build/crossed/$$bench > build/crossed/$$bench.log 2>&1; done
+	@cat build/crossed/*.log | grep -E '^row |^[a-z_]+ [a-z_0-9]+: '
+
+# the chain and pushing decks again at a 5 ps step, read with the same trapezoidal correction
+timestep-compare: all
+	mkdir -p build/timestep
+	sed 's/20p/5p/g; s/20e-12/5e-12/g; s#\.\./spice#../../spice#' benches/chain.sp > build/timestep/chain.sp
+	sed 's/20p/5p/g; s#\.\./spice#../../spice#' benches/pushing.sp > build/timestep/pushing.sp
+	sed 's/20e-12/5e-12/g; s#\[file dirname \[info script\]\] lib#benches lib#' benches/pushing_post.tcl \
+	  > build/timestep/pushing_post.tcl
+	-for bench in chain chain_5ps; do signoff sim benches/timestep.toml $$bench \
+	  --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/timestep/$$bench > build/timestep/$$bench.log 2>&1; done
+	-for bench in pushing pushing_5ps; do signoff sim benches/timestep.toml $$bench --corner tt \
+	  --out build/timestep/$$bench > build/timestep/$$bench.log 2>&1; done
+	@grep -h -E '^(chain|pushing)' build/timestep/*.log
+
+# the model bench with its full 0.1 V sweep at codes 0, 8 and 15
+fold-sweep: all
+	mkdir -p build/fold
+	-signoff sim signoff/raiband.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -D sweep=full \
+	  --out build/fold > build/fold/model.log 2>&1
+	@grep -E '^model |^row band' build/fold/model.log
 
 clean:
 	rm -rf build

@@ -1,11 +1,3 @@
-#!/usr/bin/env tclsh
-# the loop is cut at the gate of M2, the wide degenerated nfet, by moving that
-# one gate from nmirror to nmirror_cut. a gate draws no dc current, so the
-# operating point stays exact and the gain at dc, where a beta multiplier is
-# in phase, carries no loading error. the only change is that the gate
-# capacitance of M2 leaves nmirror, which shifts the phase return near 500 MHz,
-# where the gain is some 30 dB below its dc value.
-
 proc fail {message} {
     puts stderr "bias_loop: $message"
     exit 1
@@ -30,7 +22,10 @@ set handle [open $netlist_path r]
 set lines [split [read $handle] "\n"]
 close $handle
 
-# cut copy of the netlist
+# M2's fingers are the devices with their gate on nmirror and their channel between core_b_bottom and
+# degeneration, found by their nets because an extracted layout renumbers its devices. Only those
+# gates move to nmirror_cut, which an inductor feeds from nmirror at DC and a capacitor from the test
+# source above it, so the operating point stays exact.
 set inside 0
 set cut_count 0
 set copy {}
@@ -50,81 +45,59 @@ foreach line $lines {
         lappend copy "vcut cut_source VSS dc 0 ac 1"
         set inside 0
     }
-    if {$inside && [regexp -nocase {^xm2\s} $line]} {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $fields 2]] ne "nmirror"} {
-            fail "the gate of M2 is not on nmirror"
-        }
-        set fields [lreplace $fields 2 2 nmirror_cut]
-        set line [join $fields " "]
+    set fields [regexp -all -inline {\S+} $line]
+    if {$inside && [regexp -nocase {^x} [lindex $fields 0]] && [llength $fields] >= 6
+            && [string tolower [lindex $fields 2]] eq "nmirror"
+            && [lsort [string tolower [list [lindex $fields 1] [lindex $fields 3]]]] eq {core_b_bottom degeneration}} {
+        set line [join [lreplace $fields 2 2 nmirror_cut] " "]
         incr cut_count
     }
     lappend copy $line
 }
-if {$cut_count != 1} {
-    fail "found $cut_count instances of M2 inside raiband_bias"
+if {$cut_count == 0} {
+    fail "no device of raiband_bias has its gate on nmirror between core_b_bottom and degeneration"
 }
-set cut_path [file join $work_dir raiband_bias_cut.spice]
+set cut_path [file join $work_dir cells_cut.spice]
 set handle [open $cut_path w]
 puts $handle [join $copy "\n"]
 close $handle
 
-# deck
+# the macro's own blocks load the bias, at the balanced operating point with done low
 set data_path [file join $work_dir bias_loop_gain.txt]
 file delete -force $data_path
 set deck_path [file join $work_dir bias_loop.sp]
 set handle [open $deck_path w]
-puts $handle "raiband_bias loop gain, cut at the gate of M2
+puts $handle "raiband_bias loop gain, cut at the gate of M2, inside the macro
 .include $header_path
 .include $cut_path
-
-* stand-in for the tank and divider until raiband_tank and the divider exist
-.subckt bias_load VDD VSS PBIAS NBIAS VOFF VVAR VBUF CT
-xtail tail_drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 m=64
-vtail tail_drain CT 0
-xpair_p CT CT VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 m=16
-xpair_n CT CT VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 m=16
-xdivider NBIAS VDD VSS divider_tail m=50
-xvar_p VVAR var_p VSS sky130_fd_pr__res_high_po W=1 L=14
-xvar_n VVAR var_n VSS sky130_fd_pr__res_high_po W=1 L=14
-xcvar_p var_p VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
-xcvar_n var_n VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
-xbuf_p VBUF buf_p VSS sky130_fd_pr__res_high_po W=1 L=28
-xbuf_n VBUF buf_n VSS sky130_fd_pr__res_high_po W=1 L=28
-xcbuf_p buf_p VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
-xcbuf_n buf_n VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
-xpull_on1 bank1 VSS VOFF VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
-xpull_on2 bank2 VSS VOFF VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
-xpull_off3 bank3 VDD VOFF VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
-xpull_off4 bank4 VDD VOFF VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
-xcbank1 bank1 VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcbank2 bank2 VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcbank3 bank3 VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcbank4 bank4 VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-.ends
-
-.subckt divider_tail gate VDD VSS
-xtail drain gate VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
-xload VDD drain VSS sky130_fd_pr__res_high_po W=1 L=14
-.ends
+.include [file join [pwd] spice raiband_vco.spice]
 
 vsupply supply 0 {vdd}
-rsupply supply vdd 1
-xbias vdd 0 pbias nbias voff vvar vbuf ct raiband_bias
-xload vdd 0 pbias nbias voff vvar vbuf ct bias_load
+rsupply supply vdd 0.5
+vtune tune 0 0.9
+rtune tune vtune 2k
+xdrive0 0 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
+xdrive1 0 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
+xdrive2 0 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
+xdrive3 vdd 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
+xdone 0 0 0 vdd vdd done sky130_fd_sc_hd__buf_2
+xdut vdd 0 vtune code0 code1 code2 code3 lop lon fdiv done raiband_vco
+clop lop 0 100f
+clon lon 0 100f
+xreceive fdiv 0 0 vdd vdd fdiv_logic sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
 op
-let startup_v = v(xbias.startup)
-let tail_ma = 1000 * i(v.xload.vtail)
-echo \"operating point: startup_v = \$&startup_v tail_ma = \$&tail_ma\"
-if startup_v > 0.2 | tail_ma < 0.1
+let startup_v = v(xdut.xbias.startup)
+let tail_ma = 1000 * i(v.xdut.xinductor.vtap)
+echo \"operating point: startup_v = \$&startup_v tank_ma = \$&tail_ma\"
+if startup_v > 0.2 | abs(tail_ma) < 0.1
   echo error: the operating point is not the wanted one
   quit 1
 end
 ac dec 20 1 10g
-let loop_gain = v(xbias.nmirror) / v(xbias.nmirror_cut)
+let loop_gain = v(xdut.xbias.nmirror) / v(xdut.xbias.nmirror_cut)
 let loop_db = db(loop_gain)
 let loop_deg = 180 / pi * cph(loop_gain)
 wrdata $data_path loop_db loop_deg

@@ -33,32 +33,30 @@ xload VDD drain VSS sky130_fd_pr__res_high_po W=1 L=14
 * slow ramp
 vslow slow_source 0 pwl(0 0 10u {vdd})
 rslow slow_source vdd_slow 1
-xbias_slow vdd_slow 0 pbias_slow nbias_slow voff_slow vvar_slow vbuf_slow ct_slow raiband_bias
+xdone_slow 0 0 0 vdd_slow vdd_slow done_slow sky130_fd_sc_hd__buf_2
+xbias_slow vdd_slow 0 pbias_slow nbias_slow voff_slow vvar_slow vbuf_slow ct_slow done_slow raiband_bias
 xload_slow vdd_slow 0 pbias_slow nbias_slow voff_slow vvar_slow vbuf_slow ct_slow bias_load
 
 * fast ramp
 vfast fast_source 0 pwl(0 0 100n {vdd})
 rfast fast_source vdd_fast 1
-xbias_fast vdd_fast 0 pbias_fast nbias_fast voff_fast vvar_fast vbuf_fast ct_fast raiband_bias
+xdone_fast 0 0 0 vdd_fast vdd_fast done_fast sky130_fd_sc_hd__buf_2
+xbias_fast vdd_fast 0 pbias_fast nbias_fast voff_fast vvar_fast vbuf_fast ct_fast done_fast raiband_bias
 xload_fast vdd_fast 0 pbias_fast nbias_fast voff_fast vvar_fast vbuf_fast ct_fast bias_load
 
 .control
 set num_threads=1
-save i(v.xload_slow.vtail) i(v.xload_fast.vtail) @m.xbias_slow.xm20.msky130_fd_pr__pfet_01v8[id] @m.xbias_slow.xm22.msky130_fd_pr__nfet_01v8[id] @m.xbias_slow.xm23.msky130_fd_pr__nfet_01v8[id]
+save i(v.xload_slow.vtail) i(v.xload_fast.vtail) xbias_slow.startup
 tran 2n 15u
 
 let tail_slow = -1
 let tail_fast = -1
-let pullup = -1e9
-let inject_gate = -1e9
-let inject_cascode = -1e9
+let injector = -1e9
 meas tran tail_slow avg i(v.xload_slow.vtail) from=13u to=15u
 meas tran tail_fast avg i(v.xload_fast.vtail) from=13u to=15u
-meas tran pullup avg @m.xbias_slow.xm20.msky130_fd_pr__pfet_01v8[id] from=13u to=15u
-meas tran inject_gate avg @m.xbias_slow.xm22.msky130_fd_pr__nfet_01v8[id] from=13u to=15u
-meas tran inject_cascode avg @m.xbias_slow.xm23.msky130_fd_pr__nfet_01v8[id] from=13u to=15u
+meas tran injector avg v(xbias_slow.startup) from=13u to=15u
 
-if tail_slow lt -0.5 | tail_fast lt -0.5 | pullup lt -1e8 | inject_gate lt -1e8 | inject_cascode lt -1e8
+if tail_slow lt -0.5 | tail_fast lt -0.5 | injector lt -1e8
   echo error: a measure failed
   quit 1
 end
@@ -69,12 +67,11 @@ if tail_slow gt 1e-4 & tail_fast gt 1e-4
   let current_pct = 100 * tail_slow / tail_fast
 end
 let tail_ma = 1000 * tail_fast
-let startup_ua = 1e6 * abs(pullup)
-let injector_na = 1e9 * (abs(inject_gate) + abs(inject_cascode))
+* the injectors' gate, which must sit near ground once the core runs
+let injector_mv = 1000 * injector
 echo "current_pct = $&current_pct"
 echo "tail_ma = $&tail_ma"
-echo "startup_ua = $&startup_ua"
-echo "injector_na = $&injector_na"
+echo "injector_mv = $&injector_mv"
 rusage time
 quit 0
 .endc

@@ -48,7 +48,7 @@ foreach line [split $output \n] {
 
 # icarus reset test
 run_tool iverilog iverilog -g2012 -o build/cal/raiband_cal_reset_tb.vvp \
-    rtl/raiband_cal.sv tb/raiband_cal_reset_tb.sv
+    rtl/raiband_cal_clock_gate.sv rtl/raiband_cal.sv tb/raiband_cal_reset_tb.sv
 set output [run_tool vvp vvp -n build/cal/raiband_cal_reset_tb.vvp]
 set unknown_outputs [figure $output unknown_outputs]
 

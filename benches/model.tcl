@@ -96,20 +96,20 @@ proc simulate {name schedule} {
 }
 
 # every code at 0.9 V, then the window at codes 0, 8 and 15: in 0.1 V steps for the full sweep, and at
-# 0.3 and 0.6 V and then in 0.1 V steps from 0.9 V in the short one, because the swing reaches inversion
+# 0.3 and 0.9 V and then in 0.1 V steps from 1.1 V in the short one, because the swing reaches inversion
 # only at the top. A code change moves the bank's plates and VOFF, and VVAR's filter capacitor takes up
-# the varactor gates' charge after a tuning step, so a code gets 80 ns and a step 50 ns. A jump of code
+# the varactor gates' charge after a tuning step, so a code gets 60 ns and a step 50 ns. A jump of code
 # and tuning together gets 150 ns, because the window's low end is nearly flat and a drift there reads as
 # a fold.
 set schedule [list [list 0 0 0.9 150e-9]]
 set time 170e-9
 for {set code 1} {$code < 16} {incr code} {
-    lappend schedule [list $time $code 0.9 80e-9]
-    set time [expr {$time + 98e-9}]
+    lappend schedule [list $time $code 0.9 60e-9]
+    set time [expr {$time + 78e-9}]
 }
 set tunes {}
 for {set tenth 3} {$tenth <= 15} {incr tenth} {
-    if {$sweep eq "full" || $tenth == 3 || $tenth == 6 || $tenth >= 9} {
+    if {$sweep eq "full" || $tenth == 3 || $tenth == 9 || $tenth >= 11} {
         lappend tunes [expr {$tenth / 10.0}]
     }
 }

@@ -44,13 +44,15 @@ xdut vdd 0 vtune code0 code1 code2 code3 lop lon fdiv done raiband_vco
 clop lop 0 100f
 clon lon 0 100f
 
-* thermal noise across the tank, as in the start-up bench
-inoise xdut.tp xdut.tn dc 0 trrandom(2 50p 0 1.4u 0)
+* 1 ns kicks across the tank every 50 ns from the end of the ramp start the symmetric netlist at any
+* corner: the start-up bench starts it from noise instead, whose 50 ps steps would slow this long run
+ikick xdut.tp xdut.tn dc 0 pwl(0 0 100n 0 100.05n 2u 101n 2u 101.05n 0 150n 0 150.05n 2u 151n 2u 151.05n 0
++ 200n 0 200.05n 2u 201n 2u 201.05n 0 250n 0 250.05n 2u 251n 2u 251.05n 0 300n 0 300.05n 2u 301n 2u 301.05n 0)
 
 .control
 set num_threads=1
-save xdut.tp xdut.tn done code0 code1 code2 code3 xdut.vvar xdut.xbias.vvar_raw xdut.pbias xdut.xbias.pbias_source
-+ xdut.xbias.m13_quiet xdut.xbias.m13_gate xdut.voff xdut.xbias.voff_source
+save xdut.tp xdut.tn done code0 code1 code2 code3 xdut.vvar xdut.xbias.vvar_raw xdut.pbias
+save xdut.xbias.pbias_source xdut.xbias.m13_quiet xdut.xbias.m13_gate xdut.voff xdut.xbias.voff_source
 tran 20p 3.2u 0 20p
 meas tran done_at when v(done)=0.9 rise=1
 let settle = done_at * 1e6
@@ -63,10 +65,14 @@ let picked = (bit0 gt 0.9) + 2 * (bit1 gt 0.9) + 4 * (bit2 gt 0.9) + 8 * (bit3 g
 echo code = $&picked
 
 * each filter resistor carries no current, so the filters come in with no step
-meas tran across_vvar find v(xdut.xbias.vvar_raw,xdut.vvar) when v(done)=0.9 rise=1
-meas tran across_pbias find v(xdut.xbias.pbias_source,xdut.pbias) when v(done)=0.9 rise=1
-meas tran across_m13 find v(xdut.xbias.m13_gate,xdut.xbias.m13_quiet) when v(done)=0.9 rise=1
-meas tran across_voff find v(xdut.xbias.voff_source,xdut.voff) when v(done)=0.9 rise=1
+let drop_vvar = v(xdut.xbias.vvar_raw) - v(xdut.vvar)
+let drop_pbias = v(xdut.xbias.pbias_source) - v(xdut.pbias)
+let drop_m13 = v(xdut.xbias.m13_gate) - v(xdut.xbias.m13_quiet)
+let drop_voff = v(xdut.xbias.voff_source) - v(xdut.voff)
+meas tran across_vvar find drop_vvar when v(done)=0.9 rise=1
+meas tran across_pbias find drop_pbias when v(done)=0.9 rise=1
+meas tran across_m13 find drop_m13 when v(done)=0.9 rise=1
+meas tran across_voff find drop_voff when v(done)=0.9 rise=1
 let filter_vvar_mv = 1000 * abs(across_vvar)
 let filter_pbias_mv = 1000 * abs(across_pbias)
 let filter_m13_mv = 1000 * abs(across_m13)

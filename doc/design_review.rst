@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 specification, the plan and the locked limits. They reported only faults they could show with a failing case.
-The plan was fixed as below. A second reading of the plan added case S1. Each case names the bench or run that
-now covers it.
+The plan was fixed as below. A second reading of the plan added case S1. A second review, of the first cut,
+added cases Q1 to Q7, and the crossed corners were run as case X1. Each case names the bench or run that now
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -69,3 +70,50 @@ now covers it.
      - The pushing figure is the largest absolute slope between neighbouring points, over seven points from
        1.62 to 1.98 V, each run with the same 5 ps maximum step.
      - pushing and pushing_mismatch rows, ``make pushing-compare``, and the measurement tests
+   * - Q1
+     - A low-pass at the VVAR follower's gate leaves the noise that the follower's current source carries,
+       17 to 34 nV/rtHz on the varactor gates against about 12 nV/rtHz that -108 dBc/Hz allows.
+     - high
+     - The filter sits on the node that feeds the gate resistors (R8 and C6, a 4 kHz corner), behind a
+       new VVAR source, and is bypassed until DONE.
+     - noise bench, control term printed at every corner
+   * - Q2
+     - The estimate left out the tank current's low-frequency noise, 1.4 to 1.8 nA/rtHz from the small
+       mirror devices, about -90.6 dBc/Hz at ss_cold by itself.
+     - high
+     - The noise bench measures the frequency's sensitivity to the control voltage, the tank current and
+       VOFF in the same run and adds the three through one weighted node. The tail's gate, M13's gate and
+       VOFF are filtered like VVAR.
+     - noise bench, each term printed at every corner
+   * - Q3
+     - M14 carried 0.13 units of current at ss_cold, so mismatch cut M13 off in about one sample in six.
+     - high
+     - M15 and M16 copy 0.9 of M12's current, and M12, M14 and the copy are eight fingers each, so M13
+       keeps 0.28 mA or more at 1.62 V.
+     - pushing_mismatch at tt and ss_cold, M13's current printed for each sample
+   * - Q4
+     - A filter bypass timed from the bias block leaves VVAR 0.28 V low at the end of calibration.
+     - high
+     - The bypasses close on DONE from raiband_cal through a new input of raiband_vco.
+     - whole bench, the voltage across each filter resistor at DONE and the frequency before and after
+   * - Q5
+     - Pushing and noise judged at code 8, which most corners never pick, read 9.3 MHz/V at ss_hot at code 5.
+     - high
+     - Pushing and the noise estimate run at code 0, where the varactors' share of the tank is largest.
+     - pushing, pushing_mismatch and phase_noise rows
+   * - Q6
+     - CI took 462 CPU-minutes on the first cut and had no room for the drawn core.
+     - high
+     - Every frequency bench runs at a fixed 20 ps step with the trapezoidal correction, and the model
+       bench's fold sweep is shorter in CI.
+     - ``make timestep-compare`` and the bench times in the verification notes
+   * - Q7
+     - Every pushing miss was the step from 1.62 to 1.68 V, where the VVAR string had no room.
+     - high
+     - VVAR comes from a PTAT shunt level shifter fed by a cascoded source with its own drain room.
+     - pushing rows at every corner, ``make crossed-corners``
+   * - X1
+     - Crossed corners: ss at 1.98 V, ff at 1.62 V, and the passives against the transistors.
+     - medium
+     - See the crossed-corner notes.
+     - ``make crossed-corners``

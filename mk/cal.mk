@@ -1,4 +1,4 @@
-CAL_RTL := rtl/raiband_cal.sv
+CAL_RTL := rtl/raiband_cal_clock_gate.sv rtl/raiband_cal.sv
 CAL_TB_SOURCES := tb/raiband_fdiv_source.sv tb/raiband_cal_tb.sv
 CAL_VERILATOR_FLAGS := -Wall -Wno-ZERODLY --build-jobs 2
 
@@ -17,5 +17,5 @@ cal-cosim: build/cosim/raiband_cal.so
 build/cosim/raiband_cal.so: $(CAL_RTL) rtl/raiband_cal_cosim.v
 	mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen -- --top-module raiband_cal_cosim \
-	  ../../$(CAL_RTL) ../../rtl/raiband_cal_cosim.v
+	  $(CAL_RTL:%=../../%) ../../rtl/raiband_cal_cosim.v
 	mv build/cosim/raiband_cal_cosim.so build/cosim/raiband_cal.so

@@ -91,25 +91,78 @@ set kt [expr {1.380649e-23 * 300.15}]
 set resistance [expr {10 * 2 * 3.141592653589793 * 2.442e9 * 4e-9}]
 set leeson [expr {10 * log10(2 * $kt / (0.8 ** 2 / (2 * $resistance)) * (2.442e9 / (2 * 10 * 1e6)) ** 2)}]
 
-test noise-leeson {a lossy tank and nothing else} -body {
-    phase_noise [expr {4 * $kt / $resistance}] 0.8 2.442e9 4e-9 0.0 0.0 1e6
+test white-leeson {a lossy tank and nothing else} -body {
+    white_noise_dbc [expr {4 * $kt / $resistance}] 0.8 2.442e9 4e-9 1e6
 } -match near -result $leeson
 
-test noise-amplitude {twice the amplitude is 6 dB better} -body {
-    expr {[phase_noise 1e-22 0.8 2.442e9 4e-9 0.0 0.0 1e6] - [phase_noise 1e-22 1.6 2.442e9 4e-9 0.0 0.0 1e6]}
+test white-amplitude {twice the amplitude is 6 dB better} -body {
+    expr {[white_noise_dbc 1e-22 0.8 2.442e9 4e-9 1e6] - [white_noise_dbc 1e-22 1.6 2.442e9 4e-9 1e6]}
 } -match near -result [expr {20 * log10(2)}]
 
-test noise-fm {frequency modulation alone} -body {
-    expr {[phase_noise 1e-40 0.8 2.442e9 4e-9 1e-16 1e8 1e6]}
-} -match near -result [expr {10 * log10(1e16 * 1e-16 / 2e12)}]
+test white-offset {twice the offset is 6 dB better} -body {
+    expr {[white_noise_dbc 1e-22 0.8 2.442e9 4e-9 1e6] - [white_noise_dbc 1e-22 0.8 2.442e9 4e-9 2e6]}
+} -match near -result [expr {20 * log10(2)}]
 
-test noise-missing {an empty amplitude} -body {
-    phase_noise 1e-22 {} 2.442e9 4e-9 0.0 0.0 1e6
+test white-missing {an empty amplitude} -body {
+    white_noise_dbc 1e-22 {} 2.442e9 4e-9 1e6
 } -returnCodes error -match glob -result {amplitude must be a positive number*}
 
-test noise-negative {a negative noise density} -body {
-    phase_noise -1e-22 0.8 2.442e9 4e-9 0.0 0.0 1e6
+test white-negative {a negative noise density} -body {
+    white_noise_dbc -1e-22 0.8 2.442e9 4e-9 1e6
 } -returnCodes error -match glob -result {noise_a2 must be*}
+
+# 1 Hz^2/Hz of frequency noise at 1 MHz is 1 / 2e12
+test fm-known {frequency noise at the offset} -body {
+    fm_noise_dbc 1.0 1e6
+} -match near -result [expr {10 * log10(1 / 2e12)}]
+
+test fm-offset {ten times the offset is 20 dB better} -body {
+    expr {[fm_noise_dbc 3.0 1e5] - [fm_noise_dbc 3.0 1e6]}
+} -match near -result 20.0
+
+test fm-zero {no frequency noise has no logarithm} -body {
+    fm_noise_dbc 0.0 1e6
+} -returnCodes error -match glob -result {frequency_noise must be a positive number*}
+
+test sum-equal {two equal terms add 3 dB} -body {
+    power_sum_dbc -120.0 -120.0
+} -match near -result [expr {-120 + 10 * log10(2)}]
+
+test sum-unequal {unequal terms in both orders} -body {
+    list [power_sum_dbc -110.0 -120.0] [power_sum_dbc -120.0 -110.0]
+} -match glob -result {-109.58* -109.58*}
+
+test sum-empty {no terms} -body {
+    power_sum_dbc
+} -returnCodes error -match glob -result {needs one or more terms}
+
+test sum-garbled {a term that is no number} -body {
+    power_sum_dbc -110.0 nan?
+} -returnCodes error -match glob -result {a term must be a number*}
+
+# a 2.4 GHz tank read at a 20 ps step: 2371.3 MHz true reads atan(pi f h) / (pi h)
+set true_hz 2.3713e9
+set read_hz [expr {atan(3.141592653589793 * $true_hz * 20e-12) / (3.141592653589793 * 20e-12)}]
+
+test step-known {the reading at 20 ps back to the true frequency} -body {
+    corrected_frequency $read_hz 20e-12
+} -match near -result $true_hz
+
+test step-direction {the correction raises the frequency, by 0.8% at 20 ps} -body {
+    expr {round(1000 * ([corrected_frequency 2.4e9 20e-12] / 2.4e9 - 1))}
+} -result 8
+
+test step-small {a finer step corrects less} -body {
+    expr {[corrected_frequency 2.4e9 5e-12] < [corrected_frequency 2.4e9 20e-12]}
+} -result 1
+
+test step-coarse {a step too coarse for the frequency} -body {
+    corrected_frequency 2.4e10 25e-12
+} -returnCodes error -match glob -result {a step of * cannot resolve*}
+
+test step-missing {no frequency} -body {
+    corrected_frequency {} 20e-12
+} -returnCodes error -match glob -result {measured must be a positive number*}
 
 test values-read {numbers in order} -body {
     values "freq_mhz = 2400.5\nother = 3\n freq_mhz =  2401" freq_mhz

@@ -5,52 +5,52 @@ V {}
 S {}
 E {}
 T {ac coupling and cml buffer} 0 -900 0 0 0.4 0.4 {}
-T {98 ff, tp sees about 16 ff} -20 -640 0 0 0.2 0.2 {}
-T {22k, light load on the tank} -20 -340 0 0 0.2 0.2 {}
-T {98 ff, tn sees about 16 ff} -20 -40 0 0 0.2 0.2 {}
-T {22k, light load on the tank} -20 260 0 0 0.2 0.2 {}
-T {220 ohm, lowers lo common mode} 655 -640 0 0 0.2 0.2 {}
-T {420 ohm, bandwidth into 100 ff} 430 -340 0 0 0.2 0.2 {}
-T {420 ohm, bandwidth into 100 ff} 880 -340 0 0 0.2 0.2 {}
-T {wide for low vgs, tail headroom} 430 -40 0 0 0.2 0.2 {}
-T {wide for low vgs, tail headroom} 880 -40 0 0 0.2 0.2 {}
-T {24 times the reference, 1.2 ma} 655 260 0 0 0.2 0.2 {}
-T {rshift drops the lo common mode by about 0.25 v so that
+T {98 fF, TP sees about 16 fF} -20 -640 0 0 0.2 0.2 {}
+T {22 kohm, light load on the tank} -20 -340 0 0 0.2 0.2 {}
+T {98 fF, TN sees about 16 fF} -20 -40 0 0 0.2 0.2 {}
+T {22 kohm, light load on the tank} -20 260 0 0 0.2 0.2 {}
+T {220 ohm, lowers LO common mode} 655 -640 0 0 0.2 0.2 {}
+T {420 ohm, bandwidth into 100 fF} 430 -340 0 0 0.2 0.2 {}
+T {420 ohm, bandwidth into 100 fF} 880 -340 0 0 0.2 0.2 {}
+T {wide for low Vgs, tail headroom} 430 -40 0 0 0.2 0.2 {}
+T {wide for low Vgs, tail headroom} 880 -40 0 0 0.2 0.2 {}
+T {24 times the reference, 1.2 mA} 655 260 0 0 0.2 0.2 {}
+T {rshift drops the LO common mode by about 0.25 V so that
 the latch clock pairs switch fully off at ff} 0 500 0 0 0.25 0.25 {}
 T {master latch} 1600 -900 0 0 0.4 0.4 {}
-T {1.23k, 0.5 v swing} 2030 -640 0 0 0.2 0.2 {}
-T {1.23k, 0.5 v swing} 2480 -640 0 0 0.2 0.2 {}
-T {wide for low vgs, clock headroom} 1580 -340 0 0 0.2 0.2 {}
-T {wide for low vgs, clock headroom} 2030 -340 0 0 0.2 0.2 {}
+T {1.23 kohm, 0.5 V swing} 2030 -640 0 0 0.2 0.2 {}
+T {1.23 kohm, 0.5 V swing} 2480 -640 0 0 0.2 0.2 {}
+T {wide for low Vgs, clock headroom} 1580 -340 0 0 0.2 0.2 {}
+T {wide for low Vgs, clock headroom} 2030 -340 0 0 0.2 0.2 {}
 T {matches the track pair} 2480 -340 0 0 0.2 0.2 {}
 T {matches the track pair} 2930 -340 0 0 0.2 0.2 {}
 T {low on resistance switch} 1805 -40 0 0 0.2 0.2 {}
 T {low on resistance switch} 2705 -40 0 0 0.2 0.2 {}
-T {8 times the reference, 0.4 ma} 2255 260 0 0 0.2 0.2 {}
+T {8 times the reference, 0.4 mA} 2255 260 0 0 0.2 0.2 {}
 T {slave latch} 3600 -900 0 0 0.4 0.4 {}
-T {1.23k, 0.5 v swing} 4030 -640 0 0 0.2 0.2 {}
+T {1.23 kohm, 0.5 V swing} 4030 -640 0 0 0.2 0.2 {}
 T {3% long, see note} 4480 -640 0 0 0.2 0.2 {}
-T {wide for low vgs, clock headroom} 3580 -340 0 0 0.2 0.2 {}
-T {wide for low vgs, clock headroom} 4030 -340 0 0 0.2 0.2 {}
+T {wide for low Vgs, clock headroom} 3580 -340 0 0 0.2 0.2 {}
+T {wide for low Vgs, clock headroom} 4030 -340 0 0 0.2 0.2 {}
 T {matches the track pair} 4480 -340 0 0 0.2 0.2 {}
 T {matches the track pair} 4930 -340 0 0 0.2 0.2 {}
 T {low on resistance switch} 3805 -40 0 0 0.2 0.2 {}
 T {low on resistance switch} 4705 -40 0 0 0.2 0.2 {}
-T {8 times the reference, 0.4 ma} 4255 260 0 0 0.2 0.2 {}
+T {8 times the reference, 0.4 mA} 4255 260 0 0 0.2 0.2 {}
 T {rload_slave_n is 3% longer than rload_slave_p so that a balanced
 transient leaves the dc point, where a symmetric divider can stay
-without dividing. the offset is small against the 0.5 v swing} 3600 500 0 0 0.25 0.25 {}
+without dividing. the offset is small against the 0.5 V swing} 3600 500 0 0 0.25 0.25 {}
 T {cml to cmos} 5600 -900 0 0 0.4 0.4 {}
-T {5.5k, swing for the inverter} 5580 -640 0 0 0.2 0.2 {}
-T {5.5k, swing for the inverter} 6030 -640 0 0 0.2 0.2 {}
+T {5.5 kohm, swing for the inverter} 5580 -640 0 0 0.2 0.2 {}
+T {5.5 kohm, swing for the inverter} 6030 -640 0 0 0.2 0.2 {}
 T {small load on the slave} 5580 -340 0 0 0.2 0.2 {}
 T {small load on the slave} 6030 -340 0 0 0.2 0.2 {}
-T {4 times the reference, 0.2 ma} 5805 -40 0 0 0.2 0.2 {}
-T {50 ff against about 8 ff of gate} 6480 -340 0 0 0.2 0.2 {}
-T {51k, biases at the trip point} 6480 -40 0 0 0.2 0.2 {}
-T {pfet vth near 1 v, 4 times nfet} 6930 -340 0 0 0.2 0.2 {}
+T {4 times the reference, 0.2 mA} 5805 -40 0 0 0.2 0.2 {}
+T {50 fF against about 8 fF of gate} 6480 -340 0 0 0.2 0.2 {}
+T {51 kohm, biases at the trip point} 6480 -40 0 0 0.2 0.2 {}
+T {pfet Vth near 1 V, 4 times nfet} 6930 -340 0 0 0.2 0.2 {}
 T {small crowbar current} 6930 -40 0 0 0.2 0.2 {}
-T {pfet vth near 1 v, 4 times nfet} 7380 -340 0 0 0.2 0.2 {}
+T {pfet Vth near 1 V, 4 times nfet} 7380 -340 0 0 0.2 0.2 {}
 T {drives the first tspc clock} 7380 -40 0 0 0.2 0.2 {}
 T {tspc divide-by-2, stage 1} 8000 -900 0 0 0.4 0.4 {}
 T {pfet twice nfet} 7980 -640 0 0 0.2 0.2 {}
@@ -83,7 +83,7 @@ T {pfet twice nfet} 12080 -640 0 0 0.2 0.2 {}
 T {minimum for speed} 12080 -340 0 0 0.2 0.2 {}
 T {minimum for speed} 12080 -40 0 0 0.2 0.2 {}
 T {output} 12800 -900 0 0 0.4 0.4 {}
-T {pfet vth near 1 v, 4 times nfet} 12780 -340 0 0 0.2 0.2 {}
+T {pfet Vth near 1 V, 4 times nfet} 12780 -340 0 0 0.2 0.2 {}
 T {one kit cell input load} 12780 -40 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}

@@ -12,8 +12,12 @@ times that. The largest contributions in ``.noise`` are the core devices M1, M6 
 resistor R1. The 4 pF on VVAR and the string's 20 kohm put their pole near 2 MHz, so nothing is filtered at
 1 MHz, and the varactors turn it into frequency at about 440 MHz/V.
 
-Fix, not made yet. The follower's gate draws no current, so an RC low-pass between the replica and the
-follower's gate can have a large resistor with no DC drop. A corner near 30 kHz takes about 40 dB off at
-1 MHz, which puts the estimate near -113 dBc/Hz. Its time constant of several microseconds must be bypassed
-at power-up, or calibration would run before the varactors' bias has settled, so the filter needs a start-up
-switch timed from the bias block. The phase_noise row stays open until then.
+A filter at the follower's gate, the fix first planned, cannot work. The follower's current source carries
+the core's relative noise too, and the follower turns it into 17 to 34 nV/rtHz whatever sits at its gate
+(second review of the plan, finding Q1).
+
+Fix. The low-pass now sits on the node that feeds the varactor gate resistors (R8, 2 Mohm, and C6, 20 pF,
+a corner near 4 kHz), behind the VVAR source, and a transmission gate bypasses it until calibration ends
+(DONE). The varactors' control voltage then carries 3.8 nV/rtHz at 1 MHz at tt, most of it the thermal
+noise of the two 2 kohm gate resistors, and the estimate at code 0 is -114.7 dBc/Hz at tt (noise bench on
+the schematics, 2026-12-20).

@@ -19,3 +19,7 @@ carries its old current. The replica and the follower have their bodies on their
 bodies on VDD the body effect moved VVAR by 20 mV/V. The frequency now settles within 2 MHz 120 ns after a
 kick and within 1 MHz 40 ns after a code change. VVAR moves 7.1 mV/V and VOFF 1.2 mV/V over 1.62 to 1.98 V at tt
 (operating-point sweep of the macro).
+
+The follower and its replica were later replaced by a shunt level shifter with its own cascoded source,
+because the string feeding the replica had no room at 1.62 V (see the notes on the VVAR source and on the
+fold limit).
