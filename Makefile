@@ -63,12 +63,12 @@ pushing-compare: all $(CELLS:%=build/nom13/%.spice)
 
 # each block's shortest bench at the crossed corners; failures are reported, not fatal
 CROSSED_BENCHES := tank_gm varactor_ratio bank_weight divider bias_start bias_loop pushing
-CROSSED_CORNERS := ss_high_supply_cold,ss_high_supply_hot,ff_low_supply_cold,ff_low_supply_hot,\
-  ss_low_rc_cold,ss_low_rc_hot,ff_high_rc_cold,ff_high_rc_hot
+CROSSED_SUPPLY := ss_high_supply_cold,ss_high_supply_hot,ff_low_supply_cold,ff_low_supply_hot
+CROSSED_RC := ss_low_rc_cold,ss_low_rc_hot,ff_high_rc_cold,ff_high_rc_hot
 
 crossed-corners: all
 	mkdir -p build/crossed
-	-for bench in $(CROSSED_BENCHES); do signoff sim benches/crossed.toml $$bench --corner $(CROSSED_CORNERS) \
+	-for bench in $(CROSSED_BENCHES); do signoff sim benches/crossed.toml $$bench --corner $(CROSSED_SUPPLY),$(CROSSED_RC) \
 	  --out build/crossed/$$bench > build/crossed/$$bench.log 2>&1; done
 	@cat build/crossed/*.log | grep -E '^row |^[a-z_]+ [a-z_0-9]+: '
 

@@ -69,10 +69,12 @@ let drop_vvar = v(xdut.xbias.vvar_raw) - v(xdut.vvar)
 let drop_pbias = v(xdut.xbias.pbias_source) - v(xdut.pbias)
 let drop_m13 = v(xdut.xbias.m13_gate) - v(xdut.xbias.m13_quiet)
 let drop_voff = v(xdut.xbias.voff_source) - v(xdut.voff)
-meas tran across_vvar find drop_vvar when v(done)=0.9 rise=1
-meas tran across_pbias find drop_pbias when v(done)=0.9 rise=1
-meas tran across_m13 find drop_m13 when v(done)=0.9 rise=1
-meas tran across_voff find drop_voff when v(done)=0.9 rise=1
+* averaged over the last 10 ns before done, because the gates' RF current ripples across the bypass
+let settled = done_at - 10n
+meas tran across_vvar avg drop_vvar from=$&settled to=$&done_at
+meas tran across_pbias avg drop_pbias from=$&settled to=$&done_at
+meas tran across_m13 avg drop_m13 from=$&settled to=$&done_at
+meas tran across_voff avg drop_voff from=$&settled to=$&done_at
 let filter_vvar_mv = 1000 * abs(across_vvar)
 let filter_pbias_mv = 1000 * abs(across_pbias)
 let filter_m13_mv = 1000 * abs(across_m13)

@@ -40,12 +40,16 @@ The span must put f(code 0) above 2.432 GHz plus a step and f(code 15) below 2.4
 with about 120 MHz of spread either way at a fixed code. The fixed capacitance in the tank (two 8.67 um MIM
 capacitors across the tank) was chosen so that both ends sit about equally far outside the band at tt.
 
-Varactor gain
--------------
+Varactor gain and VVAR
+----------------------
 
 The varactor bench (``signoff sim signoff/raiband.toml varactor``) gives, per side at tt and 2.442 GHz,
-957 fF at 0.3 V and 382 fF at 1.5 V, with the steepest part between 0.9 and 1.2 V because the gates sit at
-VVAR, about 1.25 V. On the tank's large swing this flattens into the following chords (model bench at tt, CI run of 2026-12-19).
+957 fF at 0.3 V and 382 fF at 1.5 V with its gates held at 1.25 V, with the steepest part about 0.3 V below
+the gate bias. VVAR sets where that part falls in the window. It must keep the tank's swing out of inversion
+at 1.5 V, which needs about 1.07 V at -40 C and 1.27 V at 85 C at code 0, and it should be as low as that
+allows at ss_cold, where the window's low side is shortest. VVAR therefore rises with temperature, from
+1.13 V at ss_cold through 1.18 V at tt to 1.28 V at ss_hot (see the note on the fold limit). On the tank's
+large swing the curve flattens into the following chords (model bench at tt, schematics, 2026-12-20).
 
 .. list-table::
    :header-rows: 1
@@ -57,31 +61,28 @@ VVAR, about 1.25 V. On the tank's large swing this flattens into the following c
      - Chord below 0.9 V
      - Chord above 0.9 V
    * - 0
-     - 2541.7 MHz
-     - 2682.9 MHz
-     - 2957.5 MHz
-     - 235 MHz/V
-     - 458 MHz/V
+     - 2547.9 MHz
+     - 2705.8 MHz
+     - 2977.4 MHz
+     - 263 MHz/V
+     - 453 MHz/V
    * - 8
-     - 2316.2 MHz
-     - 2413.8 MHz
-     - 2632.9 MHz
-     - 163 MHz/V
-     - 365 MHz/V
+     - 2317.5 MHz
+     - 2431.4 MHz
+     - 2643.0 MHz
+     - 190 MHz/V
+     - 353 MHz/V
    * - 15
-     - 2154.7 MHz
-     - 2232.1 MHz
-     - 2412.9 MHz
-     - 129 MHz/V
-     - 301 MHz/V
+     - 2154.8 MHz
+     - 2245.5 MHz
+     - 2419.0 MHz
+     - 151 MHz/V
+     - 289 MHz/V
 
-The chord above 0.9 V is more than twice the 162 MHz/V it needs. The chord below 0.9 V meets 137 MHz/V at
-the low and middle codes and falls to 129 MHz/V at code 15, where the varactor is the smallest share of the
-tank. No corner picks a code above 12. At code 12 the step is about 24 MHz, so the lower side needs
-115 MHz/V, and the model bench measured 126 MHz/V at ff_cold and 157 MHz/V at ff_hot. Adjacent codes
-overlap by about ten steps across the window.
+Both chords exceed what the window needs (137 and 162 MHz/V) at every code at tt.
 
-Picked codes and margins (model bench, picked code on transistors at 0.3 and 1.5 V, CI run of 2026-12-19):
+Picked codes and margins (model bench, picked code on transistors at 0.3 and 1.5 V, schematics,
+2026-12-20):
 
 .. list-table::
    :header-rows: 1
@@ -93,38 +94,37 @@ Picked codes and margins (model bench, picked code on transistors at 0.3 and 1.5
      - Margin
    * - tt
      - 8
-     - 2315.6 MHz
-     - 2630.3 MHz
-     - 84.4 MHz
+     - 2317.5 MHz
+     - 2643.3 MHz
+     - 82.5 MHz
    * - ss_cold
-     - 2
-     - 2390.1 MHz
-     - 2763.3 MHz
-     - 9.9 MHz
+     - 4
+     - 2329.0 MHz
+     - 2698.2 MHz
+     - 71.0 MHz
    * - ss_hot
      - 5
-     - 2298.0 MHz
-     - 2620.2 MHz
-     - 102.0 MHz
+     - 2298.3 MHz
+     - 2630.9 MHz
+     - 101.7 MHz
    * - ff_cold
      - 12
-     - 2331.7 MHz
-     - 2631.5 MHz
-     - 68.3 MHz
+     - 2335.5 MHz
+     - 2649.7 MHz
+     - 64.5 MHz
    * - ff_hot
      - 12
-     - 2319.9 MHz
-     - 2598.1 MHz
-     - 80.1 MHz
+     - 2323.8 MHz
+     - 2608.6 MHz
+     - 76.3 MHz
 
-The ss_cold margin of 9.9 MHz is the smallest. There the picked code's f(0.9 V) of 2460 MHz sits near the
-top of its interval, and the chord below 0.9 V is 117 MHz/V, so the lower band edge is reached with little
-to spare.
+The least margin, 64.5 MHz at ff_cold, is set by the high side. The first cut's 9.9 MHz at ss_cold has grown
+to 71.0 MHz, because the lower VVAR there moves the steep part of the curve below 0.9 V.
 
 Codes at 0.9 V
 --------------
 
-Model bench at tt, CI run of 2026-12-19:
+Model bench at tt, schematics, 2026-12-20:
 
 .. list-table::
    :header-rows: 1
@@ -140,12 +140,12 @@ Model bench at tt, CI run of 2026-12-19:
      - 14
      - 15
    * - f (MHz)
-     - 2682.9
-     - 2606.6
-     - 2537.7
-     - 2474.0
-     - 2413.8
-     - 2358.5
-     - 2305.8
-     - 2256.1
-     - 2232.1
+     - 2705.8
+     - 2629.5
+     - 2558.7
+     - 2493.2
+     - 2431.4
+     - 2374.6
+     - 2320.7
+     - 2269.8
+     - 2245.5

@@ -7,19 +7,21 @@ rail with digital baseband, so its main figure is supply pushing. The tank curre
 multiplier, and a compensating transistor (M13) takes away the current that channel-length modulation adds
 to the tail as the supply rises. The tank current, and with it the tank's common mode and amplitude, then
 stays put, following the supply-independent VCO bias of "A 75-GHz PLL in 90-nm CMOS Technology"
-(ISSCC 2007, paper 23.8, the VCO section).
+(ISSCC 2007, paper 23.8, the VCO section). Once calibration ends, DONE brings in low-pass filters on the
+varactors' bias, the tail's gate, M13's gate and VOFF, so the bias adds little phase noise.
 
 ```
                  VDD 1.62 to 1.98 V
                   |
  raiband_bias --PBIAS--> tail pfet --> CT, centre tap of the 4.0 nH inductor (Q = 10)
    |  M13 and its replica: CT to ground           |
+   |  filters in at DONE <-- DONE                 |
    |--VOFF----------------------------------> raiband_bank, 4 bits of MIM and nfet switches <-- CODE[3:0]
    |--VVAR----------------------------------> raiband_varactor, pfets with S, D and well on VTUNE <-- VTUNE
    |--NBIAS, VBUF--> raiband_divider: MIM coupling, CML buffer --> LOP, LON
    |                                  CML /2, CML to CMOS, TSPC /8 --> FDIV
  raiband_tank: cross-coupled nfet pair on TP and TN
- raiband_cal (SystemVerilog): clk_ref 32 MHz, rst_n, FDIV --> CODE[3:0], done
+ raiband_cal (SystemVerilog): clk_ref 32 MHz, rst_n, FDIV --> CODE[3:0], done --> DONE
 ```
 
 ## Ports
@@ -29,6 +31,7 @@ stays put, following the supply-independent VCO bias of "A 75-GHz PLL in 90-nm C
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VTUNE | input | tuning, 0.3 to 1.5 V; the frequency rises with it |
 | CODE0 to CODE3 | input | bank code, CMOS levels; a higher code lowers the frequency |
+| DONE | input | calibration done, CMOS level; high brings the bias filters in, low bypasses them |
 | LOP, LON | output | CML LO at the tank frequency |
 | FDIV | output | CMOS clock at the tank frequency over 16 |
 
@@ -70,10 +73,13 @@ everything that failed stands in `signoff/pending`, which CI prints with the res
 
 | Command | Does |
 |---|---|
-| `make` | netlists the five xschem leaves into build/xschem, builds the calibration logic for ngspice's d_cosim and its Verilator bench |
+| `make` | netlists the five xschem leaves into build/xschem, draws the blocks that have a layout script into build/layout, builds the calibration logic for ngspice's d_cosim and its Verilator bench |
 | `make test` | the test command: the measurement tests, then `signoff run` on each configuration in signoff/ |
 | `make run` | the whole circuit with its logic at typical: picked code, settling time and frequency |
 | `make pushing-compare` | pushing at ss_cold, tt and ff_hot with and without M13, from a copy of the netlists |
+| `make fold-sweep` | the model bench with its full 0.1 V tuning sweep at codes 0, 8 and 15 |
+| `make crossed-corners` | each block's shortest bench at crossed corners (process against supply, passives against transistors) |
+| `make timestep-compare` | the chain and pushing benches at a 5 ps step beside the 20 ps step the benches use |
 
 CI (`.ci/run`) installs the Debian packages it calls, checks the machine's tools and runs `make test`.
 
