@@ -89,7 +89,7 @@ timestep-compare: all
 fold-sweep: all
 	mkdir -p build/fold
 	-signoff sim signoff/raiband.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -D sweep=full \
-	  --out build/fold > build/fold/model.log 2>&1
+	  --out build/fold/run > build/fold/model.log 2>&1
 	@grep -E '^model |^row band' build/fold/model.log
 
 clean:

@@ -113,7 +113,9 @@ covers it.
      - VVAR comes from a PTAT shunt level shifter fed by a cascoded source with its own drain room.
      - pushing rows at every corner, ``make crossed-corners``
    * - X1
-     - Crossed corners: ss at 1.98 V, ff at 1.62 V, and the passives against the transistors.
-     - medium
-     - See the crossed-corner notes.
-     - ``make crossed-corners``
+     - Crossed corners (ss at 1.98 V, ff at 1.62 V, ss with low R and C, ff with high R and C, both
+       temperatures): every block works and pushing stays at or under 5.3 MHz/V. Only the pair's
+       conductance bench, which holds the tail at the ss_cold current, misses at the hot crossings.
+     - low
+     - None needed. The bias gives the tank more current when hot.
+     - ``make crossed-corners``, recorded in the crossed-corner notes

@@ -79,7 +79,10 @@ large swing the curve flattens into the following chords (model bench at tt, sch
      - 151 MHz/V
      - 289 MHz/V
 
-Both chords exceed what the window needs (137 and 162 MHz/V) at every code at tt.
+Both chords exceed what the window needs (137 and 162 MHz/V) at every code at tt. ``make fold-sweep``
+(run of 2026-12-20, schematics) stepped VTUNE from 0.3 to 1.5 V in 0.1 V steps at codes 0, 8 and 15 at every
+corner, and every step rose. The least rise at the top of the window was 8.4 MHz, at code 0 at ff_hot
+between 1.4 and 1.5 V, and the least anywhere 3.7 MHz, at code 15 at ss_cold at the bottom.
 
 Picked codes and margins (model bench, picked code on transistors at 0.3 and 1.5 V, schematics,
 2026-12-20):
