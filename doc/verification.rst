@@ -15,8 +15,8 @@ the frequency has settled. They run at a fixed 20 ps step and correct every freq
 integration (see the note on the time step), and ``make timestep-compare`` checks that against a 5 ps step.
 Benches other than whole hold DONE low through a kit buffer, so the filters are bypassed. Their resistors
 carry no current, so the operating point is the one after calibration, and the filters' time constants of
-8 to 40 us stay out of runs of a few hundred nanoseconds. The CPU time is that of one run in the CI run of
-CI_DATE.
+8 to 40 us stay out of runs of a few hundred nanoseconds. The time of a run is its wall time in the CI run of
+2026-12-20, which never ran more simulations than it had cores, so it is close to the run's CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -32,52 +32,57 @@ CI_DATE.
        (Verilator stand-in) at 0.3 and 1.5 V; ``make fold-sweep`` runs every 0.1 V step
      - band_coverage
      - 3.0 us
-     - CPU_MODEL
+     - 13 to 15.5 min
    * - whole
      - raiband_vco with raiband_cal in d_cosim, kit cells on every logic pin, 100 ns supply ramp, reset
        released at its end, DONE from the logic, then VTUNE at 0.3 and 1.5 V with DONE low again
      - calibration, calibration_band, filters_at_done
      - 3.2 us
-     - CPU_WHOLE
+     - 19 min
    * - pushing
      - raiband_vco at code 0 and 0.9 V, seven supply points from 1.62 to 1.98 V, each from its own operating
        point, with M13's current at each point
      - pushing, pushing_mismatch
      - 7 x 120 ns
-     - CPU_PUSHING
+     - 2.7 to 3.7 min
    * - startup
      - raiband_vco at code 8 after a 100 ns supply ramp, with seeded thermal noise across the tank
      - startup
      - 500 ns
-     - CPU_STARTUP
+     - 2.0 to 2.4 min
    * - chain
      - raiband_vco at code 0 and 1.5 V, code 15 and 0.3 V, code 8 and 0.9 V
      - divide_ratio, current
      - 3 x 160 ns
-     - CPU_CHAIN
+     - 1.8 to 2.1 min
    * - noise
      - raiband_vco at code 0, five transients for the carrier and the sensitivities to the control voltage,
        the tank current and VOFF, then ``.noise`` at the operating point with DONE high
      - phase_noise
      - 5 x 160 ns
-     - CPU_NOISE
+     - 3.1 to 3.8 min
    * - bias_start
      - two raiband_bias with the tank and divider as DC loads, 10 us and 100 ns ramps
      - bias_startup
      - 15 us
-     - CPU_BIASSTART
+     - 20 s
    * - bias_loop
      - raiband_vco with the bias block's loop cut at the gate of M2, ``.ac``
      - bias_loop
      - none
-     - CPU_BIASLOOP
+     - 5 s
    * - logic
      - Verilator bench of raiband_cal against the frequency stand-in, Icarus reset test
      - logic_bench, logic_reset
      - none
-     - CPU_LOGIC
+     - 2 s, 30 s with its build
 
-CI_SUMMARY
+The runs add up to about 212 CPU-minutes: model 70, pushing 83 over its 25 runs (five corners and ten
+mismatch samples at each of tt and ss_cold), noise 17, whole 19, startup 11 and chain 10. That CI run, on a
+fresh clone with 8 cores, took 37.5 min from start to verdict and 206 min of user CPU for the whole of
+``make test``, builds and both planted faults included. The first cut's run at a 5 ps step took 74 min and
+462 CPU-minutes. The whole bench, the longest single run, starts only after the model and pushing runs have
+taken their cores.
 
 Measurements
 ------------

@@ -13,5 +13,6 @@ an 8 uA sink.
 
 Fix. M11 sinks four times as much, with eight PBIAS diode fingers to keep the tail's ratio, every bypass is
 a transmission gate, the VVAR source has its own local mirror (M41) and its cascode bias 1.5 units (M44).
-The start-up bench now reads 112 ns at ss_cold and 40 ns at ff_hot, and every bias node has settled about
-350 ns after the ramp at ss_cold, before calibration's first window opens.
+The start-up bench now reads 116 ns at ss_cold and 40 to 46 ns at ff_cold and ff_hot (CI run of
+2026-12-20), and a probe of the bias at ss_cold showed every node settled about 350 ns after the ramp,
+before calibration's first window opens (scratch run).

@@ -19,5 +19,5 @@ the core's relative noise too, and the follower turns it into 17 to 34 nV/rtHz w
 Fix. The low-pass now sits on the node that feeds the varactor gate resistors (R8, 2 Mohm, and C6, 20 pF,
 a corner near 4 kHz), behind the VVAR source, and a transmission gate bypasses it until calibration ends
 (DONE). The varactors' control voltage then carries 3.8 nV/rtHz at 1 MHz at tt, most of it the thermal
-noise of the two 2 kohm gate resistors, and the estimate at code 0 is -114.7 dBc/Hz at tt (noise bench on
-the schematics, 2026-12-20).
+noise of the two 2 kohm gate resistors, and the estimate at code 0 is -114.3 dBc/Hz at tt (noise bench, CI run
+of 2026-12-20, schematics).

@@ -13,5 +13,6 @@ the shunt turns that current into VVAR through 1/gm.
 
 Fix. The source is two pfets of 700 / 1 um with two cascodes of 700 / 0.5 um, at half the current density,
 with 0.17 V of drain room set by R12 and M43. The shunt is wide (160 / 1 um, lvt), so its gm is large for
-its current. VVAR now moves at most 6.0 mV/V (ff_hot, 1.62 to 1.68 V) and 3.8 to 5 mV/V elsewhere, and the
-pushing bench reads 2.2 to 5.7 MHz/V at code 0 over the five corners (schematics, 2026-12-20).
+its current. VVAR now moves at most 6.0 mV/V (ff_hot, 1.62 to 1.68 V) and 3.8 to 5 mV/V elsewhere (DC sweeps, scratch
+runs), and the pushing bench reads 2.2 to 5.3 MHz/V at code 0 over the five corners (CI run of 2026-12-20,
+schematics).

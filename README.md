@@ -37,32 +37,35 @@ varactors' bias, the tail's gate, M13's gate and VOFF, so the bias adds little p
 
 ## Results
 
-The figures below come from the CI run of 2026-12-19 on a fresh clone (`.ci/run`, which runs
-`signoff run signoff/raiband.toml` on schematics with estimated wire loads at all five corners). It ended
-SIGNOFF OPEN: every item that failed stands in `signoff/pending`. The worst corner is named.
+The figures below come from the CI run of 2026-12-20 on a fresh clone (`.ci/run`, which runs
+`signoff run signoff/raiband.toml` on the schematics with estimated wire loads at all five corners). It ended
+SIGNOFF OPEN: every item that failed stands in `signoff/pending`. Every figure comes from the schematics; no
+layout is extracted yet and the real-number model is not built. The worst corner is named.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| band coverage, margin at the picked code | at least 0 MHz | 9.9 MHz at ss_cold, 84.4 at tt | met |
-| supply pushing, worst step over 1.62 to 1.98 V | at most 8 MHz/V | 14.3 MHz/V at ff_hot, 4.0 at tt | missed, pending |
-| supply pushing, ten mismatch samples at tt | at most 8 MHz/V | 5.2 MHz/V | met |
-| calibration time, whole circuit at tt | at most 3 us | 2.60 us | met |
-| band margin after whole-circuit calibration at tt | at least 0 MHz | 82.4 MHz (code 8) | met |
+| band coverage, margin at the picked code | at least 0 MHz | 64.5 MHz at ff_cold, 71.0 at ss_cold | met |
+| supply pushing at code 0, worst step over 1.62 to 1.98 V | at most 8 MHz/V | 5.3 MHz/V at ff_hot | met |
+| supply pushing, ten mismatch samples at each of tt and ss_cold | at most 8 MHz/V | 4.3 MHz/V (tt, sample 2) | met |
+| calibration time, whole circuit at tt | at most 3 us | 2.61 us | met |
+| band margin after whole-circuit calibration at tt | at least 0 MHz | 54.7 MHz | met |
+| voltage across a filter resistor when DONE rises (the project's own row) | at most 5 mV | 0.93 mV | met |
 | calibration time on the model | at most 3 us | not measured, no model yet | pending |
-| start-up to 90% amplitude after the ramp | at most 200 ns | 26 ns at ss_cold and ss_hot | met |
+| start-up to 90% amplitude after the ramp | at most 200 ns | 116 ns at ss_cold | met |
 | bias start-up, slow ramp against fast | 95 to 105% | 100% at every corner | met |
-| bias loop gain margin | at least 6 dB | 8.56 dB at ff_hot | met |
-| phase noise at 1 MHz, estimate | at most -108 dBc/Hz | -81.5 dBc/Hz at ff_hot, -82.4 at tt | missed, pending |
-| phase noise stretch | at most -115 dBc/Hz | -81.5 dBc/Hz | missed (stretch) |
-| supply current at tt | at most 8 mA | 5.32 mA | met |
-| divide ratio at the frequency extremes | 15.9 to 16.1 | 16.000 to 16.002 at every corner | met |
+| bias loop gain margin | at least 6 dB | 8.55 dB at ff_hot | met |
+| phase noise at 1 MHz at code 0, estimate | at most -108 dBc/Hz | -112.3 dBc/Hz at ff_hot, -114.3 at tt | met |
+| phase noise stretch | at most -115 dBc/Hz | -112.3 dBc/Hz | missed (stretch) |
+| supply current at tt | at most 8 mA | 6.09 mA | met |
+| divide ratio at the frequency extremes | 15.9 to 16.1 | 15.999 to 16.001 at every corner | met |
 | model against transistors | at most 1% | not measured, no model yet | pending |
 | calibration logic bench | 0 failures | 0 of 2134 cases | met |
 | unknown outputs after reset in Icarus | 0 | 0 | met |
 | routing and slack of the logic | 0 violations, no negative slack | no flow yet | pending |
 
 Pushing with M13 removed is recorded in "Supply pushing with and without M13", the budget of the tuning
-window in "Tuning-window budget", and the benches with their run times in "Verification", all under doc/.
+window in "Tuning-window budget", the crossed corners in "Crossed corners", and the benches with their run
+times in "Verification", all under doc/.
 
 ## Building and testing
 
