@@ -3,12 +3,14 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/raiband_*.tcl))
+DRAWN := raiband_tank raiband_varactor raiband_bank raiband_bias
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layout symbols test run pushing-compare crossed-corners timestep-compare fold-sweep clean
+.PHONY: all netlists layout reduced layout-png symbols test run pushing-compare crossed-corners timestep-compare \
+  fold-sweep clean
 .NOTPARALLEL:
 
-all: netlists layout cal-cosim cal-tb
+all: netlists layout reduced cal-cosim cal-tb
 
 include mk/cal.mk
 
@@ -29,6 +31,18 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	test -s $@
 
+# the benches simulate the extraction with its parallel fingers and filter segments merged
+reduced: $(DRAWN:%=build/reduced/%.spice)
+
+build/reduced/%.spice: build/layout/%.gds build/xschem/%.spice layout/reduce.tcl
+	mkdir -p build/reduced
+	signoff extract signoff/$*.toml $* > build/reduced/$*.log 2>&1 || { tail -20 build/reduced/$*.log; exit 1; }
+	tclsh layout/reduce.tcl build/extracted/$*.spice $@
+
+# the drawn blocks side by side, as doc/raiband_core.png
+layout-png: layout
+	$(PYTHON_EXE) layout/core_png.py $(LAYOUTS) doc/raiband_core.png
+
 # symbols are generated from the schematics' pins, and say so in a text of their own
 symbols: $(CELLS:%=xschem/%.sym)
 
@@ -40,6 +54,7 @@ xschem/%.sym: xschem/%.sch
 
 test: all
 	tclsh tests/measure.test
+	tclsh tests/reduce.test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 run: all

@@ -14,10 +14,6 @@ vm13 CT m13_drain 0
 * tank bus, core to inductor: about 150 um of 5 um met4 per side
 cwtp TP VSS 20f
 cwtn TN VSS 20f
-* tank nodes inside the blocks, until they are drawn
-cwtpi TP VSS 10f
-cwtni TN VSS 10f
-
 * centre tap to the tail and M13
 cwct CT VSS 15f
 

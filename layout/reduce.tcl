@@ -1,0 +1,288 @@
+#!/usr/bin/env tclsh
+# usage: tclsh layout/reduce.tcl EXTRACTED.spice REDUCED.spice
+#
+# Fingers that share their nets, model, w and l become one instance with m, and the unbranched
+# chains of the filters' 0.35 um high-po segments become one resistor of their summed length.
+# The simulated circuit is the same; ngspice then evaluates a few dozen devices, not hundreds.
+
+namespace eval ::raiband::reduce {
+    namespace export read_deck reduce_deck write_deck
+
+    # only the filter resistors are drawn as chains; other resistors keep their segments
+    variable chain_model sky130_fd_pr__res_high_po_0p35
+    variable geometry {ad as pd ps}
+}
+
+# lines with their continuations joined, comments dropped
+proc ::raiband::reduce::read_deck {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trimright $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} { error "continuation with no line before it: $line" }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# an instance as a dict: name, nets, model, params (lower-case keys)
+proc ::raiband::reduce::parse_instance {line} {
+    set tokens [regexp -all -inline {\S+} $line]
+    set model_at -1
+    for {set index 1} {$index < [llength $tokens]} {incr index} {
+        if {[string first = [lindex $tokens $index]] >= 0} break
+        set model_at $index
+    }
+    if {$model_at < 2} { error "instance with no nets or model: $line" }
+    set params [dict create]
+    foreach token [lrange $tokens [expr {$model_at + 1}] end] {
+        if {![regexp {^([^=]+)=(.+)$} $token -> key value]} { error "unparsed parameter '$token' in: $line" }
+        dict set params [string tolower $key] $value
+    }
+    return [dict create name [lindex $tokens 0] nets [lrange $tokens 1 [expr {$model_at - 1}]] \
+        model [lindex $tokens $model_at] params $params]
+}
+
+proc ::raiband::reduce::multiplier {params} {
+    set count 1.0
+    foreach key {m mult} {
+        if {[dict exists $params $key]} { set count [expr {$count * [dict get $params $key]}] }
+    }
+    return $count
+}
+
+proc ::raiband::reduce::format_instance {instance} {
+    set text "[dict get $instance name] [join [dict get $instance nets]] [dict get $instance model]"
+    dict for {key value} [dict get $instance params] { append text " $key=$value" }
+    return $text
+}
+
+# a number with an optional engineering suffix, in plain form
+proc ::raiband::reduce::number {value} {
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[afpnumk])?$} $value -> mantissa prefix]} {
+        error "not a number: $value"
+    }
+    set scale [dict get {"" 1.0 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6} [string tolower $prefix]]
+    return [format %.6g [expr {$mantissa * $scale}]]
+}
+
+# drain and source in name order, with their junctions, so mirrored fingers compare equal
+proc ::raiband::reduce::canonical {instance} {
+    if {![string match *fet* [dict get $instance model]]} { return $instance }
+    lassign [dict get $instance nets] drain gate source
+    if {[string compare $drain $source] <= 0} { return $instance }
+    dict set instance nets [lreplace [dict get $instance nets] 0 2 $source $gate $drain]
+    set params [dict get $instance params]
+    foreach {one other} {ad as pd ps nrd nrs} {
+        set has_one [dict exists $params $one]
+        set has_other [dict exists $params $other]
+        set first [expr {$has_one ? [dict get $params $one] : ""}]
+        set second [expr {$has_other ? [dict get $params $other] : ""}]
+        dict unset params $one
+        dict unset params $other
+        if {$has_other} { dict set params $one $second }
+        if {$has_one} { dict set params $other $first }
+    }
+    dict set instance params $params
+    return $instance
+}
+
+# parallel fingers: same model, nets and every parameter but the junction geometry and m
+proc ::raiband::reduce::merge_parallel {instances} {
+    variable geometry
+    set order {}
+    set groups [dict create]
+    foreach instance [lmap instance $instances { canonical $instance }] {
+        set params [dict get $instance params]
+        set shape $params
+        foreach key [concat $geometry m mult] { dict unset shape $key }
+        set key [list [dict get $instance model] [dict get $instance nets] [lsort -stride 2 $shape]]
+        if {![dict exists $groups $key]} { lappend order $key }
+        dict lappend groups $key $instance
+    }
+
+    set merged {}
+    foreach key $order {
+        set members [dict get $groups $key]
+        set first [lindex $members 0]
+        if {[llength $members] == 1} { lappend merged $first; continue }
+
+        # junction geometry is averaged per finger, because m multiplies it again
+        set total 0.0
+        set sums [dict create]
+        foreach member $members {
+            set count [multiplier [dict get $member params]]
+            set total [expr {$total + $count}]
+            foreach name $geometry {
+                if {[dict exists $member params $name]} {
+                    if {![dict exists $sums $name]} { dict set sums $name 0.0 }
+                    dict set sums $name [expr {[dict get $sums $name] + $count * [number [dict get $member params $name]]}]
+                }
+            }
+        }
+        set params [dict get $first params]
+        foreach name {m mult} { dict unset params $name }
+        dict for {name sum} $sums { dict set params $name [number [expr {$sum / $total}]] }
+        dict set params m [number $total]
+        dict set first params $params
+        lappend merged $first
+    }
+    return $merged
+}
+
+# unbranched chains of the filter segments: each as its two end nodes, its segments and inner nodes
+proc ::raiband::reduce::find_chains {instances ports} {
+    variable chain_model
+    set touches [dict create]
+    set segments [dict create]
+    set byname [dict create]
+    foreach instance $instances {
+        foreach net [dict get $instance nets] { dict incr touches $net }
+        if {[dict get $instance model] ne $chain_model} continue
+        dict set byname [dict get $instance name] $instance
+        foreach net [lrange [dict get $instance nets] 0 1] { dict lappend segments $net [dict get $instance name] }
+    }
+
+    # a node can vanish only if two segments and nothing else touch it
+    set inner [dict create]
+    dict for {net names} $segments {
+        if {[llength $names] == 2 && [dict get $touches $net] == 2 && $net ni $ports} { dict set inner $net 1 }
+    }
+
+    set chains {}
+    set used [dict create]
+    dict for {name instance} $byname {
+        if {[dict exists $used $name]} continue
+        lassign [dict get $instance nets] plus minus
+        if {[dict exists $inner $plus] && [dict exists $inner $minus]} continue
+        set head [expr {[dict exists $inner $plus] ? $minus : $plus}]
+        set node [expr {$head eq $plus ? $minus : $plus}]
+        set members [list $name]
+        set nodes {}
+        dict set used $name 1
+        while {[dict exists $inner $node]} {
+            lappend nodes $node
+            set next [lsearch -inline -not [dict get $segments $node] [lindex $members end]]
+            lappend members $next
+            dict set used $next 1
+            lassign [dict get $byname $next nets] plus minus
+            set node [expr {$plus eq $node ? $minus : $plus}]
+        }
+        lappend chains [dict create ends [list $head $node] members $members inner $nodes]
+    }
+    if {[dict size $used] != [dict size $byname]} { error "a loop of filter segments with no end" }
+    return $chains
+}
+
+# a chain becomes one segment of the summed length
+proc ::raiband::reduce::merge_chains {instances chains} {
+    set drop [dict create]
+    set joined [dict create]
+    foreach chain $chains {
+        set members [dict get $chain members]
+        if {[llength $members] == 1} continue
+        foreach name $members { dict set drop $name 1 }
+        dict set joined [lindex $members 0] $chain
+    }
+
+    set result {}
+    foreach instance $instances {
+        set name [dict get $instance name]
+        if {[dict exists $joined $name]} {
+            set chain [dict get $joined $name]
+            set length 0.0
+            set width [dict get $instance params w]
+            foreach member $instances {
+                if {[dict get $member name] ni [dict get $chain members]} continue
+                if {[dict get $member params w] ne $width} { error "chain through $name changes width" }
+                set length [expr {$length + [number [dict get $member params l]]}]
+            }
+            dict set instance nets [lreplace [dict get $instance nets] 0 1 {*}[dict get $chain ends]]
+            dict set instance params l [number $length]
+            lappend result $instance
+        } elseif {![dict exists $drop $name]} {
+            lappend result $instance
+        }
+    }
+    return $result
+}
+
+# an inner node's wiring capacitance goes to the chain's ends, half to each
+proc ::raiband::reduce::fold_capacitors {capacitors chains} {
+    set ends [dict create]
+    foreach chain $chains {
+        foreach node [dict get $chain inner] { dict set ends $node [dict get $chain ends] }
+    }
+    set folded {}
+    foreach capacitor $capacitors {
+        lassign $capacitor name plus minus value
+        set plus_inner [dict exists $ends $plus]
+        set minus_inner [dict exists $ends $minus]
+        if {!$plus_inner && !$minus_inner} { lappend folded $capacitor; continue }
+        if {$plus_inner && $minus_inner} { error "capacitor $name joins two chains' inner nodes" }
+        set inside [expr {$plus_inner ? $plus : $minus}]
+        set outside [expr {$plus_inner ? $minus : $plus}]
+        set half [format %.6g [expr {[number $value] / 2.0}]]
+        foreach end [dict get $ends $inside] suffix {a b} {
+            if {$end ne $outside} { lappend folded [list ${name}$suffix $end $outside $half] }
+        }
+    }
+    return $folded
+}
+
+# the deck as subcircuit header, instances and capacitors, in and out
+proc ::raiband::reduce::reduce_deck {lines} {
+    set header ""
+    set instances {}
+    set capacitors {}
+    set others {}
+    foreach line $lines {
+        set kind [string tolower [string index $line 0]]
+        if {[string match -nocase .subckt* $line]} {
+            set header $line
+        } elseif {[string match -nocase .ends* $line] || [string match -nocase .end $line]} {
+            continue
+        } elseif {$kind eq "x"} {
+            lappend instances [parse_instance $line]
+        } elseif {$kind eq "c"} {
+            set tokens [regexp -all -inline {\S+} $line]
+            if {[llength $tokens] != 4} { error "unparsed capacitor: $line" }
+            lappend capacitors $tokens
+        } else {
+            lappend others $line
+        }
+    }
+    if {$header eq ""} { error "no .subckt line" }
+    set ports [lrange [regexp -all -inline {\S+} $header] 2 end]
+
+    set chains [find_chains $instances $ports]
+    set capacitors [fold_capacitors $capacitors $chains]
+    set instances [merge_parallel [merge_chains $instances $chains]]
+    return [dict create header $header instances $instances capacitors $capacitors others $others]
+}
+
+proc ::raiband::reduce::write_deck {deck} {
+    set text "* reduced from Magic's extraction by layout/reduce.tcl (generated, do not edit)\n"
+    append text "[dict get $deck header]\n"
+    foreach line [dict get $deck others] { append text "$line\n" }
+    foreach instance [dict get $deck instances] { append text "[format_instance $instance]\n" }
+    foreach capacitor [dict get $deck capacitors] { append text "[join $capacitor]\n" }
+    append text ".ends\n"
+    return $text
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} { puts stderr "usage: tclsh layout/reduce.tcl EXTRACTED.spice REDUCED.spice"; exit 2 }
+    lassign $argv source target
+    set channel [open $source]
+    set deck [::raiband::reduce::reduce_deck [::raiband::reduce::read_deck [read $channel]]]
+    close $channel
+    file mkdir [file dirname $target]
+    set channel [open $target w]
+    puts -nonewline $channel [::raiband::reduce::write_deck $deck]
+    close $channel
+}

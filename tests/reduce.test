@@ -1,0 +1,115 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. layout reduce.tcl]
+namespace import ::raiband::reduce::*
+
+proc reduced {text} {
+    set deck [reduce_deck [read_deck $text]]
+    return [lrange [split [string trim [write_deck $deck]] \n] 1 end]
+}
+
+proc instance_lines {text} {
+    lsearch -all -inline -regexp [reduced $text] {^[XxCc]}
+}
+
+test parallel-fingers {four equal fingers, two mirrored, become one instance of m=4} -body {
+    instance_lines {.subckt cell A B VSS
+X0 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=1 as=2 pd=3 ps=4 w=4 l=0.15
+X1 VSS B A VSS sky130_fd_pr__nfet_01v8 ad=2 as=1 pd=4 ps=3 w=4 l=0.15
+X2 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=3 as=2 pd=5 ps=4 w=4 l=0.15
+X3 VSS B A VSS sky130_fd_pr__nfet_01v8 ad=2 as=3 pd=4 ps=5 w=4 l=0.15
+.ends}
+} -result {{X0 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=2 as=2 pd=4 ps=4 w=4 l=0.15 m=4}}
+
+test parallel-sizes {fingers of another length stay apart} -body {
+    llength [instance_lines {.subckt cell A B VSS
+X0 A B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+X1 A B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5
+.ends}]
+} -result 2
+
+test parallel-weighted {a finger that already has m counts that many times} -body {
+    instance_lines {.subckt cell A B VSS
+X0 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=1 w=1 l=1 m=3
+X1 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=5 w=1 l=1
+.ends}
+} -result {{X0 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=2 w=1 l=1 m=4}}
+
+test chain-joined {three segments in series become one of the summed length} -body {
+    instance_lines {.subckt cell A B VSS
+X0 A n1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=100
+X1 n2 n1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=100
+X2 n2 B VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=50
+.ends}
+} -result {{X0 A B VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=250}}
+
+test chain-capacitance {an inner node's capacitance goes half to each end} -body {
+    instance_lines {.subckt cell A B VSS
+X0 A n1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=100
+X1 n1 B VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=100
+C0 n1 VSS 2f
+C1 A VSS 1f
+.ends}
+} -result {{X0 A B VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200} {C0a A VSS 1e-15} {C0b B VSS 1e-15} {C1 A VSS 1f}}
+
+test chain-port {a port between two segments stays} -body {
+    llength [instance_lines {.subckt cell A B MID VSS
+X0 A MID VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=100
+X1 MID B VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=100
+.ends}]
+} -result 2
+
+test chain-branch {a node that a third device touches stays} -body {
+    llength [instance_lines {.subckt cell A B G VSS
+X0 A n1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=100
+X1 n1 B VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=100
+X2 n1 G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends}]
+} -result 3
+
+test chain-other-model {wider resistors keep their segments} -body {
+    llength [instance_lines {.subckt cell A B VSS
+X0 A n1 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=10
+X1 n1 B VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=10
+.ends}]
+} -result 2
+
+test suffix-values {engineering suffixes are read} -body {
+    instance_lines {.subckt cell A B VSS
+X0 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=2p w=1 l=1
+X1 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=4p w=1 l=1
+.ends}
+} -result {{X0 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=3e-12 w=1 l=1 m=2}}
+
+test continuation {a continued line is one instance} -body {
+    instance_lines {.subckt cell A B VSS
+X0 A B VSS VSS sky130_fd_pr__nfet_01v8
++ w=1 l=1
+.ends}
+} -result {{X0 A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1}}
+
+test garbled-parameter {a parameter with no value fails} -body {
+    reduced {.subckt cell A B VSS
+X0 A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l
+.ends}
+} -returnCodes error -match glob -result {unparsed parameter*}
+
+test garbled-capacitor {a capacitor with a missing node fails} -body {
+    reduced {.subckt cell A B VSS
+C0 A 1f
+.ends}
+} -returnCodes error -match glob -result {unparsed capacitor*}
+
+test no-subcircuit {a deck with no subcircuit fails} -body {
+    reduced {X0 A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1}
+} -returnCodes error -result {no .subckt line}
+
+test garbled-number {a length that is no number fails} -body {
+    instance_lines {.subckt cell A B VSS
+X0 A n1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=ten
+X1 n1 B VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=100
+.ends}
+} -returnCodes error -result {not a number: ten}
+
+cleanupTests
+exit [expr {$::tcltest::numTests(Failed) > 0}]
