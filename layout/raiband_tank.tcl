@@ -56,7 +56,8 @@ proc pin {label index layer x1 y1 x2 y2} {
 set pair [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 18 guard 0]
 set tail_up [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 5 l 0.5 nf 34 guard 0 topc 0 botc 1]
 set tail_down [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 5 l 0.5 nf 34 guard 0 topc 1 botc 0]
-set fixed [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 8.67 l 8.67]
+set mim_size 6.9
+set fixed [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $mim_size l $mim_size]
 load $name
 
 # pair: two rows of 8 units of two fingers, A drains TP and B drains TN
@@ -138,16 +139,19 @@ foreach y [list [expr {$top_of_row + 2.65}] [expr {$top_of_row - 1.2}] [expr {$t
     via via2 5.6 $y 0.28 0.28
 }
 
-# fixed capacitors, mirrored so that each side sees one top and one bottom plate
-set mim_y 34.035
-place $fixed c1 -6.265 $mim_y
-place $fixed c2 6.265 $mim_y h
+# fixed capacitors, mirrored so that each side sees one top and one bottom plate; the corner
+# nearest the pair stays put whatever their size, so the wiring below them does not move
+set mim_bottom 29.7
+set mim_x [expr {1.93 + $mim_size / 2.0}]
+set mim_y [expr {$mim_bottom + $mim_size / 2.0}]
+place $fixed c1 -$mim_x $mim_y
+place $fixed c2 $mim_x $mim_y h
 
 # top plates down to the columns and up to the north edge
 foreach {x sign} {-5.6 -1 5.6 1} {
     rect m4 [expr {$x - 0.3}] 27.75 [expr {$x + 0.3}] 30.0
     via via3 $x 28.0 0.32 0.32
-    rect m4 [expr {7.0 * $sign - 0.7}] 38.0 [expr {7.0 * $sign + 0.7}] 40.3
+    rect m4 [expr {7.0 * $sign - 0.7}] [expr {$mim_bottom + $mim_size - 0.5}] [expr {7.0 * $sign + 0.7}] 40.3
     via via4 [expr {7.0 * $sign}] 39.5 1.18 1.18
 }
 

@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
 # usage: tclsh layout/reduce.tcl EXTRACTED.spice REDUCED.spice
 #
-# Fingers that share their nets, model, w and l become one instance with m, and the unbranched
-# chains of the filters' 0.35 um high-po segments become one resistor of their summed length.
+# Fingers that share their nets, model, w and l become one instance with m, dummies with every
+# terminal on one net go, and the unbranched chains of the filters' 0.35 um high-po segments
+# become one resistor of their summed length.
 # The simulated circuit is the same; ngspice then evaluates a few dozen devices, not hundreds.
 
 namespace eval ::raiband::reduce {
@@ -247,7 +248,9 @@ proc ::raiband::reduce::reduce_deck {lines} {
         } elseif {[string match -nocase .ends* $line] || [string match -nocase .end $line]} {
             continue
         } elseif {$kind eq "x"} {
-            lappend instances [parse_instance $line]
+            # a dummy with every terminal on one net does nothing
+            set instance [parse_instance $line]
+            if {[llength [lsort -unique [dict get $instance nets]]] > 1} { lappend instances $instance }
         } elseif {$kind eq "c"} {
             set tokens [regexp -all -inline {\S+} $line]
             if {[llength $tokens] != 4} { error "unparsed capacitor: $line" }

@@ -21,6 +21,13 @@ X3 VSS B A VSS sky130_fd_pr__nfet_01v8 ad=2 as=3 pd=4 ps=5 w=4 l=0.15
 .ends}
 } -result {{X0 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=2 as=2 pd=4 ps=4 w=4 l=0.15 m=4}}
 
+test shorted-dummy {a dummy with every terminal on VSS goes} -body {
+    instance_lines {.subckt cell A B VSS
+X0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+X1 A B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+.ends}
+} -result {{X1 A B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15}}
+
 test parallel-sizes {fingers of another length stay apart} -body {
     llength [instance_lines {.subckt cell A B VSS
 X0 A B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15

@@ -13,7 +13,7 @@ T {tank current plus the share that M13 takes} 360 -240 0 0 0.2 0.2 {}
 T {fixed capacitance} 560 -120 0 0 0.3 0.3 {}
 T {differential, so a quarter of the area of two grounded caps} 560 60 0 0 0.2 0.2 {}
 T {drawn in both orientations to keep the plates symmetric} 560 80 0 0 0.2 0.2 {}
-T {f(0) above 2.432 GHz plus a step and f(15) below 2.400 GHz, equal margins at tt} 560 100 0 0 0.2 0.2 {}
+T {f(0) above 2.432 GHz plus a step and f(15) below 2.400 GHz, equal margins at tt, on the extraction} 560 100 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 -370 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} 0 -340 0 0 {name=p3 lab=TP}
@@ -74,9 +74,9 @@ C {devices/lab_pin.sym} 320 -270 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 280 -240 0 0 {name=l10 lab=PBIAS}
 C {devices/lab_pin.sym} 320 -210 0 1 {name=l11 lab=CT}
 C {devices/lab_pin.sym} 320 -240 0 1 {name=l12 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 W=8.67 L=8.67 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 W=6.9 L=6.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l13 lab=TP}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l14 lab=TN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C2 W=8.67 L=8.67 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C2 W=6.9 L=6.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -30 0 1 {name=l15 lab=TN}
 C {devices/lab_pin.sym} 700 30 0 1 {name=l16 lab=TP}
