@@ -175,24 +175,34 @@ proc capacitor {name w nx ny cx cy top_net bottom_net resistors} {
 
     set exit_y [expr {$cy + $ny * 13.3 + 1.2}]
     foreach resistor $resistors {
-        lassign $resistor rname length segments offset first_net last_net
-        set rcx [expr {$x0 + $offset + ($segments - 1) * 0.83 / 2.0}]
-        set rcell [device sky130_fd_pr__res_high_po_0p35 l $length nx $segments m 1 guard 0]
-        place $rname $rcell $rcx $cy
-
-        # chain with both ends at the top, so the segment count is even
+        lassign $resistor rname model length segments offset first_net last_net
+        set x [expr {$x0 + $offset}]
         set head [expr {$length / 2.0 + 1.0}]
-        for {set k 0} {$k < $segments - 1} {incr k} {
-            set y [expr {$k % 2 == 0 ? $cy - $head : $cy + $head}]
-            rect m1 [expr {$x0 + $offset + $k * 0.83 - 0.125}] [expr {$y - 0.5}] \
-                [expr {$x0 + $offset + ($k + 1) * 0.83 + 0.125}] [expr {$y + 0.5}]
-        }
-        foreach x [list [expr {$x0 + $offset}] [expr {$x0 + $offset + ($segments - 1) * 0.83}]] \
-                net [list $first_net $last_net] {
+        if {$segments == 1} {
+            # one straight segment, its bottom end brought up beside it on met2
+            place $rname [device $model l $length nx 1 m 1 guard 0] $x $cy
             stack $x [expr {$cy + $head}] 1 2
-            rect m2 [expr {$x - 0.14}] [expr {$cy + $head}] [expr {$x + 0.14}] $exit_y
-            stack $x $exit_y 2 4
-            pin $net $x $exit_y
+            stack $x [expr {$cy - $head}] 1 2
+            rect m2 [expr {$x - 0.14}] [expr {$cy - $head - 0.19}] [expr {$x + 1.44}] [expr {$cy - $head + 0.19}]
+            set ends [list $x [expr {$cy + $head}] [expr {$x + 1.3}] [expr {$cy - $head}]]
+        } else {
+            # chain with both ends at the top, so the segment count is even
+            set rcell [device $model l $length nx $segments m 1 guard 0]
+            place $rname $rcell [expr {$x + ($segments - 1) * 0.83 / 2.0}] $cy
+            for {set k 0} {$k < $segments - 1} {incr k} {
+                set y [expr {$k % 2 == 0 ? $cy - $head : $cy + $head}]
+                rect m1 [expr {$x + $k * 0.83 - 0.125}] [expr {$y - 0.5}] \
+                    [expr {$x + ($k + 1) * 0.83 + 0.125}] [expr {$y + 0.5}]
+            }
+            stack $x [expr {$cy + $head}] 1 2
+            set last [expr {$x + ($segments - 1) * 0.83}]
+            stack $last [expr {$cy + $head}] 1 2
+            set ends [list $x [expr {$cy + $head}] $last [expr {$cy + $head}]]
+        }
+        foreach {end_x end_y} $ends net [list $first_net $last_net] {
+            rect m2 [expr {$end_x - 0.14}] $end_y [expr {$end_x + 0.14}] $exit_y
+            stack $end_x $exit_y 2 4
+            pin $net $end_x $exit_y
         }
     }
 }
@@ -371,19 +381,15 @@ set nlvt sky130_fd_pr__nfet_01v8_lvt
 set p sky130_fd_pr__pfet_01v8
 set plvt sky130_fd_pr__pfet_01v8_lvt
 set r141 sky130_fd_pr__res_high_po_1p41
+set r035 sky130_fd_pr__res_high_po_0p35
 
 # west stack, from south to north
 set rows {}
 
-# bias resistors, split into equal straight segments
-lappend rows n [list \
-    [list res R1 $r141 20.19 1 VSS degeneration] \
-    [list res R2 $r141 18.95 3 nmirror ncascode] \
-    [list res R3 $r141 18.95 3 pcascode pcascode_string] \
-    [list res R4 $r141 21.75 2 vvar_gate vvar_raw] \
-    [list res R5 $r141 18.51 3 string_diode VBUF] \
-    [list res R7 $r141 18.78 1 voff_diode voff_source] \
-    [list res R12 $r141 20.5 1 cas_top VDD] \
+# filter capacitors C8 and C3, their resistors underneath
+lappend rows cap [list \
+    [list cap C8 25 2 2 m13_quiet VSS [list [list R10 $r035 40 50 -10 m13_quiet m13_gate]]] \
+    [list cap C3 25 2 2 VOFF VSS [list [list R11 $r035 25 40 -10 VOFF voff_source]]] \
 ]
 
 # vvar cascodes, the switches that bypass the filters, and the vvar_raw capacitor
@@ -514,13 +520,38 @@ foreach {kind items} $rows {
 }
 set west_top $y
 
+# C6 also covers the bias resistors, each one straight segment so its head resistance is the schematic's
+set caps {}
+lappend caps [list [list cap C6 25 4 4 VVAR VSS [list \
+    [list R8 $r035 100 20 2 VVAR vvar_raw] \
+    [list R1 $r141 20.19 1 56.62 VSS degeneration] \
+    [list R2 $r141 56.85 1 59.82 nmirror ncascode] \
+    [list R3 $r141 56.85 1 63.02 pcascode pcascode_string] \
+    [list R4 $r141 43.5 1 66.22 vvar_gate vvar_raw] \
+    [list R5 $r141 55.54 1 70.62 string_diode VBUF] \
+    [list R7 $r141 18.78 1 73.82 voff_diode voff_source] \
+    [list R12 $r141 20.5 1 77.02 cas_top VDD] \
+]]]
+lappend caps [list [list cap C7 25 4 4 VDD PBIAS [list [list R9 $r035 100 10 2 PBIAS pbias_source]]]]
+
+proc item_nets {items} {
+    set nets {}
+    foreach item $items {
+        lassign $item - - - - - top_net bottom_net resistors
+        lappend nets $top_net $bottom_net
+        foreach resistor $resistors { lappend nets {*}[lrange $resistor 5 6] }
+    }
+    return [lsort -unique $nets]
+}
+set east_nets {}
+foreach items $caps { lappend east_nets {*}[item_nets $items] }
+
 # trunks between the stacks
 set ports {VDD VSS PBIAS NBIAS VOFF VVAR VBUF CT DONE}
-set filter_nets {VVAR vvar_raw PBIAS pbias_source m13_quiet m13_gate VOFF voff_source VDD VSS}
 set trunk_x [dict create]
 set trunk_width [dict create]
 set x [expr {$west_right + 1.0}]
-foreach net [trunk_nets [concat [lsearch -all -inline -not $ports CT] $filter_nets]] {
+foreach net [trunk_nets [concat [lsearch -all -inline -not $ports CT] $east_nets]] {
     if {$net eq "CT"} continue
     set width [expr {$net in {VDD VSS} ? 1.6 : 0.6}]
     dict set trunk_x $net [expr {$x + $width / 2.0}]
@@ -531,12 +562,6 @@ set east_start [expr {$x + 0.5}]
 
 # filter capacitors east of the trunks, each with its filter resistor underneath;
 # their channels sit level with west rows, where the trunks carry no tracks
-set caps {}
-lappend caps [list [list cap C8 25 2 2 m13_quiet VSS {{R10 40 50 -10 m13_quiet m13_gate}}] \
-    [list cap C3 25 2 2 VOFF VSS {{R11 25 40 -10 VOFF voff_source}}]]
-lappend caps [list [list cap C6 25 4 4 VVAR VSS {{R8 100 20 2 VVAR vvar_raw}}]]
-lappend caps [list [list cap C7 25 4 4 VDD PBIAS {{R9 100 10 2 PBIAS pbias_source}}]]
-
 proc fits {low high} {
     global free
     foreach band $free {
@@ -551,13 +576,7 @@ set y 0
 set east_right $east_start
 foreach items $caps {
     lassign [half_heights $items] below above
-    set nets {}
-    foreach item $items {
-        lassign $item - - - - - top_net bottom_net resistors
-        lappend nets $top_net $bottom_net
-        foreach resistor $resistors { lappend nets {*}[lrange $resistor 4 5] }
-    }
-    set count [llength [lsort -unique $nets]]
+    set count [llength [item_nets $items]]
     while {1} {
         set base [expr {$y + 1.8 + $below + $above + 1.0}]
         if {[fits [expr {$base - 0.8}] [expr {$base + $count - 0.2}]]} break
