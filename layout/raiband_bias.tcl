@@ -317,7 +317,7 @@ proc row {kind bottom start items} {
     }
     set base [expr {$top + 1.0}]
     lappend channels [list $base $nets $pins]
-    return [list [expr {$base + [llength $nets] * 1.0 + 0.6}] $right]
+    return [list [expr {$base + [llength $nets] * 0.8 + 0.6}] $right]
 }
 
 # nets reached from outside their own channel
@@ -343,7 +343,7 @@ proc channels_draw {trunk_x} {
         lassign $channel base nets channel_pins
         set index 0
         foreach net $nets {
-            set y [expr {$base + $index * 1.0}]
+            set y [expr {$base + $index * 0.8}]
             set xs {}
             foreach p $channel_pins {
                 lassign $p pin_net x pin_y
@@ -367,8 +367,8 @@ proc channels_draw {trunk_x} {
                     dict set reach $net [list $y $y]
                 }
             }
-            rect m3 $west [expr {$y - 0.25}] $east [expr {$y + 0.25}]
-            box values [grid $west] [grid [expr {$y - 0.25}]] [grid [expr {$west + 0.5}]] [grid [expr {$y + 0.25}]]
+            rect m3 $west [expr {$y - 0.2}] $east [expr {$y + 0.2}]
+            box values [grid $west] [grid [expr {$y - 0.2}]] [grid [expr {$west + 0.4}]] [grid [expr {$y + 0.2}]]
             label $net c m3
             dict set tracks $net [list $west $east $y]
             incr index
@@ -553,10 +553,10 @@ set trunk_width [dict create]
 set x [expr {$west_right + 1.0}]
 foreach net [trunk_nets [concat [lsearch -all -inline -not $ports CT] $east_nets]] {
     if {$net eq "CT"} continue
-    set width [expr {$net in {VDD VSS} ? 1.6 : 0.6}]
+    set width [expr {$net in {VDD VSS} ? 1.6 : 0.4}]
     dict set trunk_x $net [expr {$x + $width / 2.0}]
     dict set trunk_width $net $width
-    set x [expr {$x + $width + 0.8}]
+    set x [expr {$x + $width + 0.4}]
 }
 set east_start [expr {$x + 0.5}]
 
@@ -579,7 +579,7 @@ foreach items $caps {
     set count [llength [item_nets $items]]
     while {1} {
         set base [expr {$y + 1.8 + $below + $above + 1.0}]
-        if {[fits [expr {$base - 0.8}] [expr {$base + $count - 0.2}]]} break
+        if {[fits [expr {$base - 0.8}] [expr {$base + $count * 0.8}]]} break
         set y [expr {$y + 0.5}]
     }
     lassign [row cap $y $east_start $items] top right
@@ -602,8 +602,8 @@ dict for {net tx} $trunk_x {
 # CT leaves on met5 at the north edge, on the block's axis
 lassign [dict get $tracks CT] west east ct_y
 set axis [expr {round($block_right / 2.0 * 200.0) / 200.0}]
-rect m3 [expr {min($west, $axis - 0.8)}] [expr {$ct_y - 0.25}] [expr {max($east, $axis + 0.8)}] [expr {$ct_y + 0.25}]
-pad m3 $axis $ct_y 0.8 0.25
+rect m3 [expr {min($west, $axis - 0.8)}] [expr {$ct_y - 0.2}] [expr {max($east, $axis + 0.8)}] [expr {$ct_y + 0.2}]
+pad m3 $axis $ct_y 0.8 0.2
 pad m4 $axis $ct_y 0.8 0.8
 pad via3 $axis $ct_y 0.16 0.16
 pad m5 $axis $ct_y 0.8 0.8
@@ -619,7 +619,7 @@ foreach net $ports {
         label CT c m5
     } else {
         set tx [dict get $trunk_x $net]
-        box values [grid [expr {$tx - 0.3}]] 0 [grid [expr {$tx + 0.3}]] [grid 0.6]
+        box values [grid [expr {$tx - 0.2}]] 0 [grid [expr {$tx + 0.2}]] [grid 0.6]
         label $net c m2
     }
     port make $index
