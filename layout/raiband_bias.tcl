@@ -119,40 +119,6 @@ proc mos {name model w l nf cx cy drain gate source} {
     pin $source $source_x $source_y
 }
 
-# straight segments in series, joined alternately at the top and the bottom
-proc resistor {name model length segments cx cy first_net last_net} {
-    set cell [device $model l $length nx $segments m 1 guard 0]
-    place $name $cell $cx $cy
-
-    set pitch [expr {$model eq "sky130_fd_pr__res_high_po_1p41" ? 1.89 : 0.83}]
-    set head_half [expr {$model eq "sky130_fd_pr__res_high_po_1p41" ? 0.655 : 0.125}]
-    set top [expr {$cy + $length / 2.0 + 1.0}]
-    set bottom [expr {$cy - $length / 2.0 - 1.0}]
-    set x0 [expr {$cx - ($segments - 1) * $pitch / 2.0}]
-    for {set k 0} {$k < $segments - 1} {incr k} {
-        set y [expr {$k % 2 == 0 ? $top : $bottom}]
-        rect m1 [expr {$x0 + $k * $pitch - $head_half}] [expr {$y - 0.5}] \
-            [expr {$x0 + ($k + 1) * $pitch + $head_half}] [expr {$y + 0.5}]
-    }
-    resistor_end $x0 $bottom $pitch $first_net
-    set x [expr {$x0 + ($segments - 1) * $pitch}]
-    if {$segments % 2 == 1} {
-        stack $x $top 1 4
-        pin $last_net $x $top
-    } else {
-        resistor_end $x $bottom $pitch $last_net
-    }
-}
-
-# a bottom end leaves between two segments, clear of the top ends
-proc resistor_end {x y pitch net} {
-    set exit_x [expr {$x + $pitch / 2.0}]
-    stack $x $y 1 3
-    rect m3 [expr {$x - 0.165}] [expr {$y - 0.21}] [expr {$exit_x + 0.165}] [expr {$y + 0.21}]
-    stack $exit_x $y 3 4
-    pin $net $exit_x $y
-}
-
 # capacitor array, reached from its north edge; resistors under it end there too
 proc capacitor {name w nx ny cx cy top_net bottom_net resistors} {
     set cell [device sky130_fd_pr__cap_mim_m3_1 w $w l $w nx $nx ny $ny]
@@ -224,11 +190,6 @@ proc half_heights {items} {
                 set below [expr {max($below, $half + 0.6)}]
                 set above [expr {max($above, $half + 0.55)}]
             }
-            res {
-                set half [expr {[lindex $item 3] / 2.0 + 2.3}]
-                set below [expr {max($below, $half)}]
-                set above [expr {max($above, $half)}]
-            }
             cap {
                 lassign $item - - w nx ny
                 set half [expr {$ny > 1 ? $ny * 13.3 + 0.1 : $w / 2.0 + 0.2}]
@@ -268,14 +229,6 @@ proc row {kind bottom start items} {
                 mos $name $model $w $l $nf $cx $cy $drain $gate $source
                 set x [expr {$cx + $span / 2.0 + 1.4}]
             }
-            res {
-                lassign $item - name model length segments first_net last_net
-                set pitch [expr {$model eq "sky130_fd_pr__res_high_po_1p41" ? 1.89 : 0.83}]
-                set span [expr {($segments - 1) * $pitch}]
-                set cx [expr {$x + 1.2 + $span / 2.0}]
-                resistor $name $model $length $segments $cx $cy $first_net $last_net
-                set x [expr {$cx + $span / 2.0 + $pitch / 2.0 + 1.6}]
-            }
             cap {
                 lassign $item - name w nx ny top_net bottom_net resistors
                 set span [expr {$nx * ($w + 3.06) - 1.2}]
@@ -314,6 +267,11 @@ proc row {kind bottom start items} {
     set nets {}
     foreach p $pins {
         if {[lsearch -exact $nets [lindex $p 0]] < 0} { lappend nets [lindex $p 0] }
+    }
+
+    # CT takes the lowest track with VSS above it, away from the M13 gate lines
+    if {"CT" in $nets} {
+        set nets [concat CT VSS [lsearch -all -inline -not -regexp $nets {^(CT|VSS)$}]]
     }
     set base [expr {$top + 1.0}]
     lappend channels [list $base $nets $pins]
@@ -383,7 +341,8 @@ set plvt sky130_fd_pr__pfet_01v8_lvt
 set r141 sky130_fd_pr__res_high_po_1p41
 set r035 sky130_fd_pr__res_high_po_0p35
 
-# west stack, from south to north
+# west stack, from south to north; finger widths follow the row height and
+# every total stays within 0.1% of the schematic's width
 set rows {}
 
 # filter capacitors C8 and C3, their resistors underneath
@@ -560,8 +519,7 @@ foreach net [trunk_nets [concat [lsearch -all -inline -not $ports CT] $east_nets
 }
 set east_start [expr {$x + 0.5}]
 
-# filter capacitors east of the trunks, each with its filter resistor underneath;
-# their channels sit level with west rows, where the trunks carry no tracks
+# east stack: each channel is placed level with a west row, where the trunks carry no tracks
 proc fits {low high} {
     global free
     foreach band $free {
