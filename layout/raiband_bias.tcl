@@ -22,7 +22,7 @@ proc pad {layer x y halfwidth halfheight} {
         [expr {$x + $halfwidth}] [expr {$y + $halfheight}]
 }
 
-# metal pads first, then the cuts, so the contacts are never painted over
+# metal pads first, then the cuts
 proc stack {x y low high} {
     set metals {{} {m1 0.13 0.18} {m2 0.14 0.19} {m3 0.165 0.37} {m4 0.165 0.165}}
     set cuts {{} {via1 0.13} {via2 0.14} {via3 0.16}}
@@ -119,7 +119,7 @@ proc mos {name model w l nf cx cy drain gate source} {
     pin $source $source_x $source_y
 }
 
-# capacitor array, reached from its north edge; resistors under it end there too
+# capacitor array and the resistors under it, all reached from its north edge
 proc capacitor {name w nx ny cx cy top_net bottom_net resistors} {
     set cell [device sky130_fd_pr__cap_mim_m3_1 w $w l $w nx $nx ny $ny]
     place $name $cell $cx $cy
@@ -341,8 +341,8 @@ set plvt sky130_fd_pr__pfet_01v8_lvt
 set r141 sky130_fd_pr__res_high_po_1p41
 set r035 sky130_fd_pr__res_high_po_0p35
 
-# west stack, from south to north; finger widths follow the row height and
-# every total stays within 0.1% of the schematic's width
+# west stack, from south to north
+# finger widths follow the row height, and every total is within 0.1% of the schematic's
 set rows {}
 
 # filter capacitors C8 and C3, their resistors underneath
@@ -519,7 +519,7 @@ foreach net [trunk_nets [concat [lsearch -all -inline -not $ports CT] $east_nets
 }
 set east_start [expr {$x + 0.5}]
 
-# east stack: each channel is placed level with a west row, where the trunks carry no tracks
+# east stack, each channel level with a west row where the trunks carry no tracks
 proc fits {low high} {
     global free
     foreach band $free {
