@@ -549,7 +549,7 @@ set tracks [dict create]
 channels_draw $trunk_x
 
 set block_top [expr {max($west_top, $y)}]
-set block_right $east_right
+set block_right [expr {$east_right - 1.2}]
 dict for {net tx} $trunk_x {
     lassign [dict get $reach $net] low high
     set half [expr {[dict get $trunk_width $net] / 2.0}]
