@@ -179,6 +179,12 @@ proc ::raiband::reduce::find_chains {instances ports} {
     return $chains
 }
 
+# the width where it is given; the model's name fixes it otherwise
+proc ::raiband::reduce::width {instance} {
+    if {[dict exists $instance params w]} { return [dict get $instance params w] }
+    return ""
+}
+
 # a chain becomes one segment of the summed length
 proc ::raiband::reduce::merge_chains {instances chains} {
     set drop [dict create]
@@ -196,10 +202,10 @@ proc ::raiband::reduce::merge_chains {instances chains} {
         if {[dict exists $joined $name]} {
             set chain [dict get $joined $name]
             set length 0.0
-            set width [dict get $instance params w]
+            set width [width $instance]
             foreach member $instances {
                 if {[dict get $member name] ni [dict get $chain members]} continue
-                if {[dict get $member params w] ne $width} { error "chain through $name changes width" }
+                if {[width $member] ne $width} { error "chain through $name changes width" }
                 set length [expr {$length + [number [dict get $member params l]]}]
             }
             dict set instance nets [lreplace [dict get $instance nets] 0 1 {*}[dict get $chain ends]]
@@ -221,15 +227,20 @@ proc ::raiband::reduce::fold_capacitors {capacitors chains} {
     set folded {}
     foreach capacitor $capacitors {
         lassign $capacitor name plus minus value
-        set plus_inner [dict exists $ends $plus]
-        set minus_inner [dict exists $ends $minus]
-        if {!$plus_inner && !$minus_inner} { lappend folded $capacitor; continue }
-        if {$plus_inner && $minus_inner} { error "capacitor $name joins two chains' inner nodes" }
-        set inside [expr {$plus_inner ? $plus : $minus}]
-        set outside [expr {$plus_inner ? $minus : $plus}]
-        set half [format %.6g [expr {[number $value] / 2.0}]]
-        foreach end [dict get $ends $inside] suffix {a b} {
-            if {$end ne $outside} { lappend folded [list ${name}$suffix $end $outside $half] }
+        if {![dict exists $ends $plus] && ![dict exists $ends $minus]} { lappend folded $capacitor; continue }
+
+        # each side spreads over its chain's two ends, or stays where it is
+        set sides {}
+        foreach node [list $plus $minus] {
+            lappend sides [expr {[dict exists $ends $node] ? [dict get $ends $node] : [list $node $node]}]
+        }
+        set share [expr {[number $value] / 4.0}]
+        set index 0
+        foreach one [lindex $sides 0] {
+            foreach other [lindex $sides 1] {
+                incr index
+                if {$one ne $other} { lappend folded [list $name.$index $one $other [format %.6g $share]] }
+            }
         }
     }
     return $folded
