@@ -39,6 +39,9 @@ def main(gds_files, png_file):
     view.load_layout(merged, False)
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
+    # net labels of the bias block would cover its devices at this size
+    view.set_config("text-visible", "false")
+    view.set_config("grid-visible", "false")
     view.zoom_fit()
     box = top.dbbox()
     height_px = max(200, int(WIDTH_PX * box.height() / box.width()) + 40)
