@@ -60,19 +60,26 @@ test: all
 run: all
 	signoff sim signoff/raiband.toml whole --corner tt
 
-# the same bench on a copy of the netlists with M13 taken out of the bias block
+# the same bench on a copy of the netlists with M13 taken out of the bias block, in the schematic and
+# in the reduced extraction that the benches simulate, where M13 is found by its nets
 build/nom13/%.spice: build/xschem/%.spice
 	mkdir -p build/nom13
 	sed '/^XM13 /,/^[^+]/{/^XM13 /d;/^+/d}' $< > $@
 	if [ $* = raiband_bias ]; then grep -q '^XM13 ' $< && ! grep -q '^XM13 ' $@; fi
 
+build/nom13/reduced/%.spice: build/reduced/%.spice
+	mkdir -p build/nom13/reduced
+	awk '!/^X[^ ]* CT m13_quiet VSS VSS /' $< > $@
+	if [ $* = raiband_bias ]; then test $$(grep -c '^X[^ ]* CT m13_quiet VSS VSS ' $<) = 1; \
+	  ! grep -q '^X[^ ]* CT m13_quiet VSS VSS ' $@; fi
+
 # a missed row does not stop the comparison, which is a report
-pushing-compare: all $(CELLS:%=build/nom13/%.spice)
+pushing-compare: all $(CELLS:%=build/nom13/%.spice) $(DRAWN:%=build/nom13/reduced/%.spice)
 	mkdir -p build/pushing
 	-signoff sim signoff/raiband.toml pushing --corner ss_cold,tt,ff_hot --samples 0 \
 	  --out build/pushing/with_m13 > build/pushing/with_m13.log 2>&1
-	-signoff sim signoff/raiband.toml pushing --corner ss_cold,tt,ff_hot --samples 0 \
-	  --out build/pushing/without_m13 -D netlists=build/nom13 > build/pushing/without_m13.log 2>&1
+	-signoff sim signoff/raiband.toml pushing --corner ss_cold,tt,ff_hot --samples 0 --out build/pushing/without_m13 \
+	  -D netlists=build/nom13 -D reduced=build/nom13/reduced > build/pushing/without_m13.log 2>&1
 	@for case in with_m13 without_m13; do echo "$$case:"; grep '^pushing ' build/pushing/$$case.log \
 	  | sed 's/:.*end_to_end_mhz_per_v=/: end to end /; s/, mhz_per_v=/ MHz\/V, worst step /; s/, m13_least_ma=.*//; s/$$/ MHz\/V/'; done
 

@@ -4,8 +4,11 @@ Verification
 Every row of the specification is judged by ``signoff run signoff/raiband.toml`` at the five corners of the
 locked limits (tt at 1.8 V and 27 C, ss with high R and C at 1.62 V and -40 and 85 C, ff with low R and C at
 1.98 V and -40 and 85 C), and the pushing row again over ten fixed-seed mismatch samples at tt and at
-ss_cold. All five leaves are simulated as schematics with the kit's junction areas and the wire loads
-estimated in ``raiband_vco``, with no layout extracted.
+ss_cold. The tank, varactor, bank and bias blocks are simulated as their drawn layouts, extracted with
+capacitance only and reduced as "The drawn core" describes. The divider is simulated as its schematic with
+the kit's junction areas, and ``raiband_vco`` adds estimated wire loads for the lines between the blocks and
+the tank bus to the inductor. Each drawn block also has a configuration of its own, which checks its DRC and
+LVS and one row on the block alone.
 
 Benches
 -------

@@ -76,13 +76,14 @@ everything that failed stands in `signoff/pending`, which CI prints with the res
 
 | Command | Does |
 |---|---|
-| `make` | netlists the five xschem leaves into build/xschem, draws the blocks that have a layout script into build/layout, builds the calibration logic for ngspice's d_cosim and its Verilator bench |
+| `make` | netlists the five xschem leaves into build/xschem, draws the tank, varactor, bank and bias blocks into build/layout, extracts them and reduces their netlists into build/reduced, builds the calibration logic for ngspice's d_cosim and its Verilator bench |
 | `make test` | the test command: the measurement tests, then `signoff run` on each configuration in signoff/ |
 | `make run` | the whole circuit with its logic at typical: picked code, settling time and frequency |
 | `make pushing-compare` | pushing at ss_cold, tt and ff_hot with and without M13, from a copy of the netlists |
 | `make fold-sweep` | the model bench with its full 0.1 V tuning sweep at codes 0, 8 and 15 |
 | `make crossed-corners` | each block's shortest bench at crossed corners (process against supply, passives against transistors) |
 | `make timestep-compare` | the chain and pushing benches at a 5 ps step beside the 20 ps step the benches use |
+| `make layout-png` | doc/raiband_core.png, the drawn blocks side by side, with KLayout |
 
 CI (`.ci/run`) installs the Debian packages it calls, checks the machine's tools and runs `make test`.
 
@@ -91,9 +92,10 @@ CI (`.ci/run`) installs the Debian packages it calls, checks the machine's tools
 | Folder | Holds |
 |---|---|
 | xschem/ | the leaf schematics raiband_tank, raiband_varactor, raiband_bank, raiband_bias, raiband_divider |
+| layout/ | a Magic script for each drawn block, the netlist reducer and the script of the core's picture |
 | spice/ | raiband_vco, the macro, and the inductor model |
 | rtl/, tb/ | calibration logic, its d_cosim wrapper, and its benches |
 | benches/ | ngspice decks, the command benches in Tcl, and the measurement procedures in benches/lib |
-| signoff/ | the configuration, the copied locked limits and the pending list |
+| signoff/ | the macro's configuration, one for each drawn block, the copied locked limits and the pending list |
 | doc/ | design review, tuning-window budget, verification notes, and a note on each design failure |
 | tests/ | measurement tests, test cases, and planted faults |
