@@ -48,10 +48,11 @@ let step = 20e-12
 set tunes = ( 0.9 0.85 0.95 0.9 0.9 )
 set taps = ( 0 0 0 20u 0 )
 set voffs = ( 0 0 0 0 20u )
-set freqs = ( )
-set controls = ( )
-set currents = ( )
-set offs = ( )
+let freqs = vector(5)
+let controls = vector(5)
+let currents = vector(5)
+let offs = vector(5)
+let amplitude = 0
 let run = 0
 repeat 5
   let run = run + 1
@@ -70,22 +71,27 @@ repeat 5
   * trapezoidal integration at a fixed step h reads atan(pi f h) / (pi h) for a true f
   let raw = 40 / (edge41 - edge1)
   let freq = tan(pi * raw * step) / (pi * step)
-  set freqs = ( $freqs $&freq )
-  set controls = ( $controls $&mean_control )
-  set currents = ( $currents $&mean_current )
-  set offs = ( $offs $&mean_voff )
+
+  * kept as vectors in the const plot, because a list of strings holds six digits, 10 kHz at the
+  * carrier, which is more than the 20 uA test current moves it at some corners
+  setplot const
+  let index = run - 1
+  let freqs[index] = tran1.freq
+  let controls[index] = tran1.mean_control
+  let currents[index] = tran1.mean_current
+  let offs[index] = tran1.mean_voff
   if run eq 1
-    set amplitude = $&peak
+    let amplitude = tran1.peak
   end
   destroy all
 end
 
-let carrier = $freqs[1]
-let gain_control = ($freqs[3] - $freqs[2]) / ($controls[3] - $controls[2])
-let gain_current = ($freqs[4] - $freqs[1]) / ($currents[4] - $currents[1])
-let gain_voff = ($freqs[5] - $freqs[1]) / ($offs[5] - $offs[1])
+let carrier = freqs[0]
+let gain_control = (freqs[2] - freqs[1]) / (controls[2] - controls[1])
+let gain_current = (freqs[3] - freqs[0]) / (currents[3] - currents[0])
+let gain_voff = (freqs[4] - freqs[0]) / (offs[4] - offs[0])
 echo carrier_hz = $&carrier
-echo amplitude_v = $amplitude
+echo amplitude_v = $&amplitude
 echo control_hz_per_v = $&gain_control
 echo current_hz_per_a = $&gain_current
 echo voff_hz_per_v = $&gain_voff

@@ -3,8 +3,8 @@
 #
 # Fingers that share their nets, model, w and l become one instance with m, dummies with every
 # terminal on one net go, and the unbranched chains of the filters' 0.35 um high-po segments
-# become one resistor of their summed length.
-# The simulated circuit is the same; ngspice then evaluates a few dozen devices, not hundreds.
+# become one resistor of their summed length. Couplings under 1 fF go to ground at both ends.
+# ngspice then evaluates a few dozen devices, not hundreds, and a sparse matrix.
 
 namespace eval ::raiband::reduce {
     namespace export read_deck reduce_deck write_deck
@@ -12,6 +12,11 @@ namespace eval ::raiband::reduce {
     # only the filter resistors are drawn as chains; other resistors keep their segments
     variable chain_model sky130_fd_pr__res_high_po_0p35
     variable geometry {ad as pd ps}
+
+    # couplings under this go to ground at both ends, so the bias block's nets do not form one dense
+    # matrix; the tank's larger couplings stay as they are
+    variable least_coupling 1e-15
+    variable ground VSS
 }
 
 # lines with their continuations joined, comments dropped
@@ -246,6 +251,32 @@ proc ::raiband::reduce::fold_capacitors {capacitors chains} {
     return $folded
 }
 
+# small couplings to ground at both ends, then one capacitor for each pair of nets
+proc ::raiband::reduce::merge_capacitors {capacitors} {
+    variable least_coupling
+    variable ground
+    set order {}
+    set sums [dict create]
+    foreach capacitor $capacitors {
+        lassign $capacitor name plus minus value
+        set farads [number $value]
+        set pairs [list [lsort [list $plus $minus]]]
+        if {$plus ne $ground && $minus ne $ground && $farads < $least_coupling} {
+            set pairs [list [lsort [list $plus $ground]] [lsort [list $minus $ground]]]
+        }
+        foreach pair $pairs {
+            if {![dict exists $sums $pair]} { lappend order $pair; dict set sums $pair 0.0 }
+            dict set sums $pair [expr {[dict get $sums $pair] + $farads}]
+        }
+    }
+    set merged {}
+    set index 0
+    foreach pair $order {
+        lappend merged [list Cw[incr index] {*}$pair [format %.6g [dict get $sums $pair]]]
+    }
+    return $merged
+}
+
 # the deck as subcircuit header, instances and capacitors, in and out
 proc ::raiband::reduce::reduce_deck {lines} {
     set header ""
@@ -274,7 +305,7 @@ proc ::raiband::reduce::reduce_deck {lines} {
     set ports [lrange [regexp -all -inline {\S+} $header] 2 end]
 
     set chains [find_chains $instances $ports]
-    set capacitors [fold_capacitors $capacitors $chains]
+    set capacitors [merge_capacitors [fold_capacitors $capacitors $chains]]
     set instances [merge_parallel [merge_chains $instances $chains]]
     return [dict create header $header instances $instances capacitors $capacitors others $others]
 }

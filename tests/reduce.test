@@ -57,7 +57,7 @@ X1 n1 B VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=100
 C0 n1 VSS 2f
 C1 A VSS 1f
 .ends}
-} -result {{X0 A B VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200} {C0.1 A VSS 5e-16} {C0.2 A VSS 5e-16} {C0.3 B VSS 5e-16} {C0.4 B VSS 5e-16} {C1 A VSS 1f}}
+} -result {{X0 A B VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200} {Cw1 A VSS 2e-15} {Cw2 B VSS 1e-15}}
 
 test chain-coupling {a capacitance between two chains' inner nodes spreads over their ends} -body {
     instance_lines {.subckt cell A B D E VSS
@@ -67,7 +67,21 @@ X2 D n2 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=100
 X3 n2 E VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=100
 C0 n1 n2 4f
 .ends}
-} -result {{X0 A B VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200} {X2 D E VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200} {C0.1 A D 1e-15} {C0.2 A E 1e-15} {C0.3 B D 1e-15} {C0.4 B E 1e-15}}
+} -result {{X0 A B VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200} {X2 D E VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200} {Cw1 A D 1e-15} {Cw2 A E 1e-15} {Cw3 B D 1e-15} {Cw4 B E 1e-15}}
+
+test small-coupling {a coupling under 1 fF goes to ground at both ends} -body {
+    instance_lines {.subckt cell A B VSS
+C0 A B 0.5f
+C1 B A 2f
+.ends}
+} -result {{Cw1 A VSS 5e-16} {Cw2 B VSS 5e-16} {Cw3 A B 2e-15}}
+
+test capacitor-sum {capacitors between the same nets, in either order, become one} -body {
+    instance_lines {.subckt cell A B VSS
+C0 A VSS 1f
+C1 VSS A 2f
+.ends}
+} -result {{Cw1 A VSS 3e-15}}
 
 test chain-port {a port between two segments stays} -body {
     llength [instance_lines {.subckt cell A B MID VSS

@@ -1,0 +1,13 @@
+Tank-current sensitivity read as zero
+=====================================
+
+The first run of the noise bench on the drawn core (CI run of 2026-12-20) stopped at ss_hot: the tank
+current's sensitivity came out as exactly zero, and the estimate refused it.
+
+Cause. The bench kept each transient's frequency in a list of strings, which ngspice writes with six
+significant digits, 10 kHz at the carrier. At ss_hot the 20 uA test current moves the frequency by about
+17 kHz, so both runs could round to the same string.
+
+Fix. The frequencies, control voltages, currents and VOFF values are kept as vectors in the const plot at
+full precision. The same bench then read 0.86 MHz/mA at ss_hot (8.7 MHz/mA at tt), and the phase-noise
+estimate -113.9 dBc/Hz at ss_hot and -114.4 at tt.
