@@ -26,7 +26,7 @@ build/xschem/%.spice: xschem/%.sch
 layout: $(LAYOUTS)
 
 # each script draws one block with the kit's device generators and writes its GDS
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	test -s $@
