@@ -34,10 +34,14 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 # the benches simulate the extraction with its parallel fingers and filter segments merged
 reduced: $(DRAWN:%=build/reduced/%.spice)
 
+# the bias block's couplings under 1 fF go to ground; the blocks on the tank keep every coupling,
+# because the bank's off switches hold their nodes only through weak pull-ups
+LEAST_COUPLING_raiband_bias := 1e-15
+
 build/reduced/%.spice: build/layout/%.gds build/xschem/%.spice layout/reduce.tcl
 	mkdir -p build/reduced
 	signoff extract signoff/$*.toml $* > build/reduced/$*.log 2>&1 || { tail -20 build/reduced/$*.log; exit 1; }
-	tclsh layout/reduce.tcl build/extracted/$*.spice $@
+	tclsh layout/reduce.tcl build/extracted/$*.spice $@ $(or $(LEAST_COUPLING_$*),0)
 
 # the drawn blocks side by side, as doc/raiband_core.png
 layout-png: layout

@@ -58,10 +58,11 @@ Magic's extraction lists every finger as a device of its own, a few hundred in t
 reducer (``layout/reduce.tcl``, tested by ``tests/reduce.test``) merges fingers that share nets, model,
 width and length into one instance with ``m`` and averages their junction areas, drops dummies whose
 terminals are all on one net, and joins unbranched chains of the 0.35 um filter segments into one resistor
-of their summed length, moving each inner node's wiring capacitance half to each end of its chain. A
-coupling under 1 fF goes to VSS at both of its ends, and capacitors between the same two nets become one.
-Without that step the bias block's 40 nets were all coupled to each other (about 1,500 capacitors), and the
-chain bench at tt took 121 s of CPU instead of 100 s, with its frequencies within 0.6 MHz of each other. The 1.41
-um bias resistors are drawn as single segments, because each segment's head resistance would raise R2, R3
-and R5 by about 4%. The sign-off accepts the reduced netlists only where they match the schematics and hold
-at least half of Magic's capacitance.
+of their summed length, moving each inner node's wiring capacitance half to each end of its chain.
+Capacitors between the same two nets become one. In the bias block a coupling under 1 fF also goes to VSS
+at both of its ends, because its 40 nets were all coupled to each other (about 1,500 capacitors), which made
+the circuit matrix dense. The blocks on the tank keep every coupling, since the bank's off switches hold
+their nodes only through weak pull-ups and those nodes follow their couplings to the tank (see the note on
+the extracted run time). The 1.41 um bias resistors are drawn as single segments, because each segment's
+head resistance would raise R2, R3 and R5 by about 4%. The sign-off accepts the reduced netlists only where
+they match the schematics and hold at least half of Magic's capacitance.

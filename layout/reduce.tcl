@@ -1,10 +1,11 @@
 #!/usr/bin/env tclsh
-# usage: tclsh layout/reduce.tcl EXTRACTED.spice REDUCED.spice
+# usage: tclsh layout/reduce.tcl EXTRACTED.spice REDUCED.spice ?LEAST_COUPLING?
 #
 # Fingers that share their nets, model, w and l become one instance with m, dummies with every
 # terminal on one net go, and the unbranched chains of the filters' 0.35 um high-po segments
-# become one resistor of their summed length. Couplings under 1 fF go to ground at both ends.
-# ngspice then evaluates a few dozen devices, not hundreds, and a sparse matrix.
+# become one resistor of their summed length. Couplings under LEAST_COUPLING farads go to ground
+# at both ends, and capacitors between the same two nets become one. ngspice then evaluates a few
+# dozen devices, not hundreds, and a sparse matrix.
 
 namespace eval ::raiband::reduce {
     namespace export read_deck reduce_deck write_deck
@@ -13,9 +14,8 @@ namespace eval ::raiband::reduce {
     variable chain_model sky130_fd_pr__res_high_po_0p35
     variable geometry {ad as pd ps}
 
-    # couplings under this go to ground at both ends, so the bias block's nets do not form one dense
-    # matrix; the tank's larger couplings stay as they are
-    variable least_coupling 1e-15
+    # couplings under this go to ground at both ends; zero keeps every coupling
+    variable least_coupling 0
     variable ground VSS
 }
 
@@ -321,8 +321,12 @@ proc ::raiband::reduce::write_deck {deck} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} { puts stderr "usage: tclsh layout/reduce.tcl EXTRACTED.spice REDUCED.spice"; exit 2 }
-    lassign $argv source target
+    if {[llength $argv] ni {2 3}} {
+        puts stderr "usage: tclsh layout/reduce.tcl EXTRACTED.spice REDUCED.spice ?LEAST_COUPLING?"
+        exit 2
+    }
+    lassign $argv source target least
+    if {$least ne ""} { set ::raiband::reduce::least_coupling [::raiband::reduce::number $least] }
     set channel [open $source]
     set deck [::raiband::reduce::reduce_deck [::raiband::reduce::read_deck [read $channel]]]
     close $channel

@@ -69,12 +69,22 @@ C0 n1 n2 4f
 .ends}
 } -result {{X0 A B VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200} {X2 D E VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200} {Cw1 A D 1e-15} {Cw2 A E 1e-15} {Cw3 B D 1e-15} {Cw4 B E 1e-15}}
 
-test small-coupling {a coupling under 1 fF goes to ground at both ends} -body {
+test small-coupling {with a least coupling of 1 fF, a smaller one goes to ground at both ends} -setup {
+    set ::raiband::reduce::least_coupling 1e-15
+} -body {
     instance_lines {.subckt cell A B VSS
 C0 A B 0.5f
 C1 B A 2f
 .ends}
+} -cleanup {
+    set ::raiband::reduce::least_coupling 0
 } -result {{Cw1 A VSS 5e-16} {Cw2 B VSS 5e-16} {Cw3 A B 2e-15}}
+
+test every-coupling {by default every coupling stays} -body {
+    instance_lines {.subckt cell A B VSS
+C0 A B 0.5f
+.ends}
+} -result {{Cw1 A B 5e-16}}
 
 test capacitor-sum {capacitors between the same nets, in either order, become one} -body {
     instance_lines {.subckt cell A B VSS
