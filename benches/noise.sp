@@ -43,10 +43,11 @@ bfm fm 0 v={kcontrol}*v(control)+{kcurrent}*v(tank_current)+{kvoff}*v(xdut.voff)
 set num_threads=1
 save xdut.tp xdut.tn control tank_current xdut.voff
 
-* carrier, then each path moved on its own: tuning, tank current, VOFF
+* carrier, then each path moved on its own: tuning, tank current, VOFF; 100 uA, 5% of the tank
+* current, because at ss_hot the frequency barely follows the current and 20 uA read no change
 let step = 20e-12
 set tunes = ( 0.9 0.85 0.95 0.9 0.9 )
-set taps = ( 0 0 0 20u 0 )
+set taps = ( 0 0 0 100u 0 )
 set voffs = ( 0 0 0 0 20u )
 let freqs = vector(5)
 let controls = vector(5)
@@ -73,7 +74,7 @@ repeat 5
   let freq = tan(pi * raw * step) / (pi * step)
 
   * kept as vectors in the const plot, because a list of strings holds six digits, 10 kHz at the
-  * carrier, which is more than the 20 uA test current moves it at some corners
+  * carrier, which is more than a test current moves it at some corners
   setplot const
   let index = run - 1
   let freqs[index] = tran1.freq

@@ -9,5 +9,8 @@ significant digits, 10 kHz at the carrier. At ss_hot the 20 uA test current move
 17 kHz, so both runs could round to the same string.
 
 Fix. The frequencies, control voltages, currents and VOFF values are kept as vectors in the const plot at
-full precision. The same bench then read 0.86 MHz/mA at ss_hot (8.7 MHz/mA at tt), and the phase-noise
-estimate -113.9 dBc/Hz at ss_hot and -114.4 at tt.
+full precision. With the reduced netlists of that run, the same bench then read 0.86 MHz/mA at ss_hot
+(8.7 MHz/mA at tt). Once the blocks on the tank kept every coupling (see the note on the extracted run
+time), 20 uA again moved the frequency by nothing at ss_hot in the next CI run, where the frequency barely
+follows the tank current. The test current is now 100 uA, 5% of the tank current, which read 1.58 MHz/mA
+there and the same estimate of -113.9 dBc/Hz (signoff sim at ss_hot).
