@@ -134,6 +134,11 @@ proc ::raiband::reduce::merge_parallel {instances} {
         foreach name {m mult} { dict unset params $name }
         dict for {name sum} $sums { dict set params $name [number [expr {$sum / $total}]] }
         dict set params m [number $total]
+        if {[regexp {fet|cap_mim} [dict get $first model]]} {
+            # the kit's cards scale their mismatch by mult, so the merged device keeps the spread of
+            # its fingers; m alone would give it the spread of one finger
+            dict set params mult [number $total]
+        }
         dict set first params $params
         lappend merged $first
     }

@@ -19,7 +19,7 @@ X1 VSS B A VSS sky130_fd_pr__nfet_01v8 ad=2 as=1 pd=4 ps=3 w=4 l=0.15
 X2 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=3 as=2 pd=5 ps=4 w=4 l=0.15
 X3 VSS B A VSS sky130_fd_pr__nfet_01v8 ad=2 as=3 pd=4 ps=5 w=4 l=0.15
 .ends}
-} -result {{X0 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=2 as=2 pd=4 ps=4 w=4 l=0.15 m=4}}
+} -result {{X0 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=2 as=2 pd=4 ps=4 w=4 l=0.15 m=4 mult=4}}
 
 test shorted-dummy {a dummy with every terminal on VSS goes} -body {
     instance_lines {.subckt cell A B VSS
@@ -27,6 +27,20 @@ X0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
 X1 A B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
 .ends}
 } -result {{X1 A B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15}}
+
+test parallel-capacitors {equal MIM units in parallel keep their spread through mult} -body {
+    instance_lines {.subckt cell A B VSS
+X0 A B sky130_fd_pr__cap_mim_m3_1 l=5.5 w=5.5
+X1 A B sky130_fd_pr__cap_mim_m3_1 l=5.5 w=5.5
+.ends}
+} -result {{X0 A B sky130_fd_pr__cap_mim_m3_1 l=5.5 w=5.5 m=2 mult=2}}
+
+test parallel-resistors {resistors in parallel get m only, as their cards take no mult} -body {
+    instance_lines {.subckt cell A B VSS
+X0 A B VSS sky130_fd_pr__res_high_po_1p41 l=10
+X1 A B VSS sky130_fd_pr__res_high_po_1p41 l=10
+.ends}
+} -result {{X0 A B VSS sky130_fd_pr__res_high_po_1p41 l=10 m=2}}
 
 test parallel-sizes {fingers of another length stay apart} -body {
     llength [instance_lines {.subckt cell A B VSS
@@ -40,7 +54,7 @@ test parallel-weighted {a finger that already has m counts that many times} -bod
 X0 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=1 w=1 l=1 m=3
 X1 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=5 w=1 l=1
 .ends}
-} -result {{X0 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=2 w=1 l=1 m=4}}
+} -result {{X0 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=2 w=1 l=1 m=4 mult=4}}
 
 test chain-joined {three segments in series become one of the summed length} -body {
     instance_lines {.subckt cell A B VSS
@@ -120,7 +134,7 @@ test suffix-values {engineering suffixes are read} -body {
 X0 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=2p w=1 l=1
 X1 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=4p w=1 l=1
 .ends}
-} -result {{X0 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=3e-12 w=1 l=1 m=2}}
+} -result {{X0 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=3e-12 w=1 l=1 m=2 mult=2}}
 
 test continuation {a continued line is one instance} -body {
     instance_lines {.subckt cell A B VSS
