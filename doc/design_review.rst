@@ -105,7 +105,8 @@ covers it.
      - CI took 462 CPU-minutes on the first cut and had no room for the drawn core.
      - high
      - Every frequency bench runs at a fixed 20 ps step with the trapezoidal correction, and the model
-       bench's fold sweep is shorter in CI.
+       bench's fold sweep is shorter in CI. The drawn blocks are simulated from reduced extractions, with
+       fingers merged and the bias block's small couplings grounded.
      - ``make timestep-compare`` and the bench times in the verification notes
    * - Q7
      - Every pushing miss was the step from 1.62 to 1.68 V, where the VVAR string had no room.

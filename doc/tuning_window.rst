@@ -32,13 +32,18 @@ Band step and bank
 The step follows from the chord on the lower side, which must hold the band's lower edge plus a step over
 0.6 V. With f proportional to C to the power of minus one half, a bank unit of 51 fF per side against about
 2.1 pF gives 29 MHz at mid code, 37 MHz at code 0 and 22 MHz at code 15. The bank bench
-(``signoff sim signoff/raiband.toml bank``) measures 167 fF per side with every bit off and 957 fF with every
-bit on at tt, so one unit is 52.7 fF. Its Q is 49 with every bit on and 17 with every bit off, where the off
-switches' junctions set the loss.
+(``signoff sim signoff/raiband.toml bank``) measured 167 fF per side with every bit off and 957 fF with every
+bit on at tt on the schematic, so one unit was 52.7 fF, with a Q of 49 with every bit on and 17 with every
+bit off, where the off switches' junctions set the loss. On the drawn bank (signoff sim at tt, 2026-12-20)
+it measures 282 fF and 1040 fF, so one unit is 50.5 fF, with a Q of 48 with every bit on and 34 with every
+bit off. The drawn bank's extra 115 fF at code 0 is wiring and plate fringe that every code carries.
 
 The span must put f(code 0) above 2.432 GHz plus a step and f(code 15) below 2.400 GHz at every corner,
-with about 120 MHz of spread either way at a fixed code. The fixed capacitance in the tank (two 8.67 um MIM
-capacitors across the tank) was chosen so that both ends sit about equally far outside the band at tt.
+with about 120 MHz of spread either way at a fixed code. The fixed capacitance in the tank (two MIM
+capacitors across the tank) was chosen so that both ends sit about equally far outside the band at tt. They
+were 8.67 um on the schematics and are 6.9 um since the blocks were drawn, which returned code 8 at 0.9 V to
+its schematic frequency (see the note on the drawn tank capacitance). The figures below up to "On the drawn
+core" come from the schematics.
 
 Varactor gain and VVAR
 ----------------------
