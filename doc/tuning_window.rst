@@ -157,3 +157,49 @@ Model bench at tt, schematics, 2026-12-20:
      - 2320.7
      - 2269.8
      - 2245.5
+
+On the drawn core
+-----------------
+
+The CI run of 2026-12-20 that started at 12:58 UTC simulated the tank, varactor, bank and bias blocks as
+their reduced extractions. Its model bench gave the picked codes and margins below. The tuning sweep at
+codes 0, 8 and 15 (0.3, 0.9 and 1.1 to 1.5 V in 0.1 V steps, as in CI) rose at every step at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - f at 0.3 V
+     - f at 1.5 V
+     - Margin
+   * - tt
+     - 9
+     - 2295.2 MHz
+     - 2606.7 MHz
+     - 104.8 MHz
+   * - ss_cold
+     - 4
+     - 2342.8 MHz
+     - 2713.3 MHz
+     - 57.2 MHz
+   * - ss_hot
+     - 5
+     - 2313.9 MHz
+     - 2648.0 MHz
+     - 86.1 MHz
+   * - ff_cold
+     - 12
+     - 2326.4 MHz
+     - 2631.7 MHz
+     - 73.6 MHz
+   * - ff_hot
+     - 12
+     - 2316.4 MHz
+     - 2593.7 MHz
+     - 83.6 MHz
+
+The least margin, 57.2 MHz at ss_cold, is set by the low side. At tt the codes at 0.9 V run from 2697.6 MHz
+at code 0 through 2433.3 MHz at code 8 to 2254.2 MHz at code 15. Against the schematics, code 0 at 1.5 V
+sits 15 MHz lower and code 15 at 0.3 V 8 MHz higher, because the drawn bank adds more capacitance with its
+switches off (115 fF per side at code 0) than with them on (83 fF at code 15).
