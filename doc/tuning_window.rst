@@ -161,7 +161,7 @@ Model bench at tt, schematics, 2026-12-20:
 On the drawn core
 -----------------
 
-The CI run of 2026-12-20 that started at 12:58 UTC simulated the tank, varactor, bank and bias blocks as
+The CI run of 2026-12-20 that started at 13:16 UTC simulated the tank, varactor, bank and bias blocks as
 their reduced extractions. Its model bench gave the picked codes and margins below. The tuning sweep at
 codes 0, 8 and 15 (0.3, 0.9 and 1.1 to 1.5 V in 0.1 V steps, as in CI) rose at every step at every corner.
 

@@ -19,7 +19,8 @@ integration (see the note on the time step), and ``make timestep-compare`` check
 Benches other than whole hold DONE low through a kit buffer, so the filters are bypassed. Their resistors
 carry no current, so the operating point is the one after calibration, and the filters' time constants of
 8 to 40 us stay out of runs of a few hundred nanoseconds. The time of a run is its wall time in the CI run of
-2026-12-20, which never ran more simulations than it had cores, so it is close to the run's CPU time.
+2026-12-20 that started at 13:16 UTC, on the drawn core, which never ran more simulations than it had cores,
+so it is close to the run's CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -35,40 +36,40 @@ carry no current, so the operating point is the one after calibration, and the f
        (Verilator stand-in) at 0.3 and 1.5 V; ``make fold-sweep`` runs every 0.1 V step
      - band_coverage
      - 3.0 us
-     - 13 to 15.5 min
+     - 13.3 to 15.4 min
    * - whole
      - raiband_vco with raiband_cal in d_cosim, kit cells on every logic pin, 100 ns supply ramp, reset
        released at its end, DONE from the logic, then VTUNE at 0.3 and 1.5 V with DONE low again
      - calibration, calibration_band, filters_at_done
      - 3.2 us
-     - 19 min
+     - 16.9 min
    * - pushing
      - raiband_vco at code 0 and 0.9 V, seven supply points from 1.62 to 1.98 V, each from its own operating
        point, with M13's current at each point
      - pushing, pushing_mismatch
      - 7 x 120 ns
-     - 2.7 to 3.7 min
+     - 2.9 to 3.3 min
    * - startup
      - raiband_vco at code 8 after a 100 ns supply ramp, with seeded thermal noise across the tank
      - startup
      - 500 ns
-     - 2.0 to 2.4 min
+     - 1.4 to 2.5 min
    * - chain
      - raiband_vco at code 0 and 1.5 V, code 15 and 0.3 V, code 8 and 0.9 V
      - divide_ratio, current
      - 3 x 160 ns
-     - 1.8 to 2.1 min
+     - 1.6 to 1.9 min
    * - noise
      - raiband_vco at code 0, five transients for the carrier and the sensitivities to the control voltage,
        the tank current and VOFF, then ``.noise`` at the operating point with DONE high
      - phase_noise
      - 5 x 160 ns
-     - 3.1 to 3.8 min
+     - 2.7 to 3.1 min
    * - bias_start
      - two raiband_bias with the tank and divider as DC loads, 10 us and 100 ns ramps
      - bias_startup
      - 15 us
-     - 20 s
+     - 10 to 18 s
    * - bias_loop
      - raiband_vco with the bias block's loop cut at the gate of M2, ``.ac``
      - bias_loop
@@ -80,12 +81,16 @@ carry no current, so the operating point is the one after calibration, and the f
      - none
      - 2 s, 30 s with its build
 
-The runs add up to about 212 CPU-minutes: model 70, pushing 83 over its 25 runs (five corners and ten
-mismatch samples at each of tt and ss_cold), noise 17, whole 19, startup 11 and chain 10. That CI run, on a
-fresh clone with 8 cores, took 37.5 min from start to verdict and 206 min of user CPU for the whole of
-``make test``, builds and both planted faults included. The first cut's run at a 5 ps step took 74 min and
-462 CPU-minutes. The whole bench, the longest single run, starts only after the model and pushing runs have
-taken their cores.
+The runs add up to about 199 CPU-minutes: model 70, pushing 79 over its 25 runs (five corners and ten
+mismatch samples at each of tt and ss_cold), whole 17, noise 15, startup 9 and chain 9. That CI run, on a
+fresh clone with 8 cores, took 38.1 min from start to its last verdict for the whole of ``.ci/run``:
+drawing, extraction and reduction of the four blocks, both planted faults of the macro's configuration
+(59 s), and the four drawn blocks' own configurations with their DRC, LVS and rows (about 2 min, the bank's
+planted fault included). The run on the schematics earlier that day took 37.5 min and 206 min of user CPU,
+and the first cut's run at a 5 ps step 74 min and 462 CPU-minutes. The whole bench, the longest single run,
+starts only after the model and pushing runs have taken their cores. CI was not run on a machine with fewer
+cores. Dividing the CPU total by the cores estimates about 105 min on two cores, close to CI's limit of
+120 min, and more than that on one.
 
 Measurements
 ------------

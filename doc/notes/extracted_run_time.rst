@@ -18,4 +18,5 @@ The same grounding applied to every block first moved code 0 at ss_cold up by 4.
 bench's steps uneven there (7.2 MHz/V worst step, against 2.1 with every coupling kept), because the bank's
 off-state switch nodes are held at VOFF only by weak pull-ups and follow their small couplings to the tank.
 The tank, varactor and bank therefore keep every coupling. With that, the pushing bench at ss_cold in the
-next CI run read 2564.92 to 2564.73 MHz over its seven supply points, a worst step of 2.2 MHz/V.
+CI run of 2026-12-20 that started at 13:16 UTC read 2564.92 to 2564.73 MHz over its seven supply points, a
+worst step of 2.2 MHz/V, and the whole bench took 16.9 min.

@@ -37,35 +37,48 @@ varactors' bias, the tail's gate, M13's gate and VOFF, so the bias adds little p
 
 ## Results
 
-The figures below come from the CI run of 2026-12-20 on a fresh clone (`.ci/run`, which runs
-`signoff run signoff/raiband.toml` on the schematics with estimated wire loads at all five corners). It ended
-SIGNOFF OPEN: every item that failed stands in `signoff/pending`. Every figure comes from the schematics; no
-layout is extracted yet and the real-number model is not built. The worst corner is named.
+The figures below come from the CI run of 2026-12-20 that started at 13:16 UTC on a fresh clone of commit
+494c53c (`.ci/run`, which runs `signoff run` on `signoff/raiband.toml` at all five corners and then on each
+drawn block's own configuration). The macro's configuration ended SIGNOFF OPEN: every item
+that failed stands in `signoff/pending`. The tank, varactor, bank and bias blocks are simulated as their
+extracted layouts (capacitance only, reduced as "The drawn core" describes), the divider as its schematic,
+which is why signoff's own table calls these rows "met on the schematic". The worst corner is named.
 
-| Row | Limit | Result | Status |
-|---|---|---|---|
-| band coverage, margin at the picked code | at least 0 MHz | 64.5 MHz at ff_cold, 71.0 at ss_cold | met |
-| supply pushing at code 0, worst step over 1.62 to 1.98 V | at most 8 MHz/V | 5.3 MHz/V at ff_hot | met |
-| supply pushing, ten mismatch samples at each of tt and ss_cold | at most 8 MHz/V | 4.3 MHz/V (tt, sample 2) | met |
-| calibration time, whole circuit at tt | at most 3 us | 2.61 us | met |
-| band margin after whole-circuit calibration at tt | at least 0 MHz | 54.7 MHz | met |
-| voltage across a filter resistor when DONE rises (the project's own row) | at most 5 mV | 0.93 mV | met |
-| calibration time on the model | at most 3 us | not measured, no model yet | pending |
-| start-up to 90% amplitude after the ramp | at most 200 ns | 116 ns at ss_cold | met |
-| bias start-up, slow ramp against fast | 95 to 105% | 100% at every corner | met |
-| bias loop gain margin | at least 6 dB | 8.55 dB at ff_hot | met |
-| phase noise at 1 MHz at code 0, estimate | at most -108 dBc/Hz | -112.3 dBc/Hz at ff_hot, -114.3 at tt | met |
-| phase noise stretch | at most -115 dBc/Hz | -112.3 dBc/Hz | missed (stretch) |
-| supply current at tt | at most 8 mA | 6.09 mA | met |
-| divide ratio at the frequency extremes | 15.9 to 16.1 | 15.999 to 16.001 at every corner | met |
-| model against transistors | at most 1% | not measured, no model yet | pending |
-| calibration logic bench | 0 failures | 0 of 2134 cases | met |
-| unknown outputs after reset in Icarus | 0 | 0 | met |
-| routing and slack of the logic | 0 violations, no negative slack | no flow yet | pending |
+| Row | Limit | Result | Source | Status |
+|---|---|---|---|---|
+| band coverage, margin at the picked code | at least 0 MHz | 57.2 MHz at ss_cold (code 4), 73.6 at ff_cold, 104.8 at tt | extracted core | met |
+| supply pushing at code 0, worst step over 1.62 to 1.98 V | at most 8 MHz/V | 4.8 MHz/V at ff_hot (2.2 to 4.8) | extracted core | met |
+| supply pushing, ten mismatch samples at each of tt and ss_cold | at most 8 MHz/V | 3.6 MHz/V (ss_cold, sample 5), M13 at least 0.20 mA | extracted core | met |
+| calibration time, whole circuit at tt | at most 3 us | 2.64 us | extracted core with the logic | met |
+| band margin after whole-circuit calibration at tt | at least 0 MHz | 78.3 MHz at code 8 | extracted core with the logic | met |
+| voltage across a filter resistor when DONE rises (the project's own row) | at most 5 mV | 2.4 mV (VOFF), 0.3 MHz step at done | extracted core with the logic | met |
+| calibration time on the model | at most 3 us | not measured, no model yet | model | pending |
+| start-up to 90% amplitude after the ramp | at most 200 ns | 194 ns at ss_cold (62 to 194) | extracted core | met |
+| bias start-up, slow ramp against fast | 95 to 105% | 100% at every corner | extracted bias | met |
+| bias loop gain margin | at least 6 dB | 8.59 dB at ff_hot | extracted core | met |
+| phase noise at 1 MHz at code 0, estimate | at most -108 dBc/Hz | -113.1 dBc/Hz at ff_hot, -114.4 at tt | extracted core | met |
+| phase noise stretch | at most -115 dBc/Hz | -113.1 dBc/Hz | extracted core | missed (stretch) |
+| supply current at tt | at most 8 mA | 6.06 mA | extracted core | met |
+| divide ratio at the frequency extremes | 15.9 to 16.1 | 15.998 to 16.001 at every corner | extracted core | met |
+| model against transistors | at most 1% | not measured, no model yet | model | pending |
+| calibration logic bench | 0 failures | 0 of 2134 cases | logic (Verilator) | met |
+| unknown outputs after reset in Icarus | 0 | 0 | logic (Icarus) | met |
+| routing and slack of the logic | 0 violations, no negative slack | no flow yet | logic (OpenROAD) | pending |
 
-Pushing with M13 removed is recorded in "Supply pushing with and without M13", the budget of the tuning
-window in "Tuning-window budget", the crossed corners in "Crossed corners", and the benches with their run
-times in "Verification", all under doc/.
+Each drawn block's own configuration passed DRC in both decks, LVS and its own row in the same run:
+
+| Block | Own row | Limit | Result | Area |
+|---|---|---|---|---|
+| raiband_tank | pair conductance over the tank loss, at ss_cold | at least 3 | 3.36 | 1166 um2 |
+| raiband_varactor | largest over smallest capacitance per side | at least 2 | 2.10 at ff_cold (2.10 to 2.28) | 4690 um2 |
+| raiband_bank | error of each bit against its binary weight | at most 5% | 1.5% at ff_cold (1.0 to 1.5) | 5296 um2 |
+| raiband_bias | VVAR's change per volt of supply | at most 7 mV/V | 4.6 mV/V at ff_hot (3.9 to 4.6) | 73942 um2 |
+
+The same run caught both planted faults: the bank unit wired to the wrong bit fails LVS, and the start-up
+injector on the wrong mirror, patched into the schematic and the layout script alike, fails bias_startup.
+Pushing with M13 removed, run on the schematics, is recorded in "Supply pushing with and without M13", the budget of the tuning
+window in "Tuning-window budget", the drawn blocks in "The drawn core", the crossed corners in "Crossed
+corners", and the benches with their run times in "Verification", all under doc/.
 
 ## Building and testing
 
