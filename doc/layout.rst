@@ -66,3 +66,42 @@ their nodes only through weak pull-ups and those nodes follow their couplings to
 the extracted run time). The 1.41 um bias resistors are drawn as single segments, because each segment's
 head resistance would raise R2, R3 and R5 by about 4%. The sign-off accepts the reduced netlists only where
 they match the schematics and hold at least half of Magic's capacitance.
+
+What the drawing changed
+------------------------
+
+The figures below compare the CI run on the schematics of 2026-12-20 with the CI run on the drawn core that
+started at 13:16 UTC the same day.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematics
+     - Drawn core
+   * - band coverage, least margin
+     - 64.5 MHz at ff_cold
+     - 57.2 MHz at ss_cold
+   * - supply pushing, worst step
+     - 5.3 MHz/V at ff_hot
+     - 4.8 MHz/V at ff_hot
+   * - pushing under mismatch
+     - 4.3 MHz/V
+     - 3.6 MHz/V
+   * - start-up to 90% amplitude
+     - 116 ns at ss_cold
+     - 194 ns at ss_cold
+   * - phase noise at 1 MHz
+     - -112.3 dBc/Hz at ff_hot
+     - -113.1 dBc/Hz at ff_hot
+   * - voltage across a filter resistor at done
+     - 0.93 mV
+     - 2.4 mV
+   * - supply current at tt
+     - 6.09 mA
+     - 6.06 mA
+
+Start-up at ss_cold keeps only 6 ns of the 200 ns limit on the drawn core. The extra wiring capacitance on
+the tank nodes slows the growth from noise where the pair has its least current, and the bias block's
+7.2 pF of wiring, most of it under the MIM arrays, slows the bias's own start. Both are inside the limit,
+and a wider margin would need either more pair current at start-up or less capacitance on the bias nets.
