@@ -101,7 +101,8 @@ started at 13:16 UTC the same day.
      - 6.09 mA
      - 6.06 mA
 
-Start-up at ss_cold keeps only 6 ns of the 200 ns limit on the drawn core. The extra wiring capacitance on
-the tank nodes slows the growth from noise where the pair has its least current, and the bias block's
-7.2 pF of wiring, most of it under the MIM arrays, slows the bias's own start. Both are inside the limit,
-and a wider margin would need either more pair current at start-up or less capacitance on the bias nets.
+Start-up at ss_cold keeps only 6 ns of the 200 ns limit on the drawn core. The runs do not separate its
+causes. The candidates are the extra wiring capacitance on the tank nodes, which slows the growth from
+noise where the pair has its least current, and the bias block's 7.2 pF of wiring, most of it under the MIM
+arrays, which can slow the bias's own start. A wider margin would need more pair current at start-up or
+less capacitance on the bias nets.
