@@ -53,12 +53,12 @@ proc ::raiband::reduce::parse_instance {line} {
         model [lindex $tokens $model_at] params $params]
 }
 
+# the kit's netlists give a count twice, as m for ngspice and mult for the card's mismatch
 proc ::raiband::reduce::multiplier {params} {
-    set count 1.0
     foreach key {m mult} {
-        if {[dict exists $params $key]} { set count [expr {$count * [dict get $params $key]}] }
+        if {[dict exists $params $key]} { return [number [dict get $params $key]] }
     }
-    return $count
+    return 1.0
 }
 
 proc ::raiband::reduce::format_instance {instance} {

@@ -42,6 +42,13 @@ X1 A B VSS sky130_fd_pr__res_high_po_1p41 l=10
 .ends}
 } -result {{X0 A B VSS sky130_fd_pr__res_high_po_1p41 l=10 m=2}}
 
+test parallel-both-counts {a finger with m and mult of the same count counts once} -body {
+    instance_lines {.subckt cell A B VSS
+X0 A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=3 mult=3
+X1 A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends}
+} -result {{X0 A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 mult=4}}
+
 test parallel-sizes {fingers of another length stay apart} -body {
     llength [instance_lines {.subckt cell A B VSS
 X0 A B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
