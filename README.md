@@ -82,8 +82,8 @@ corners", and the benches with their run times in "Verification", all under doc/
 
 ## Building and testing
 
-The project needs `signoff`, the machine's sign-off command, besides ngspice 45, xschem, Verilator, Icarus
-Verilog and tclsh. `signoff` judges every figure against the specification's locked limits in
+The project needs `signoff`, the machine's sign-off command, besides ngspice 45, xschem, Magic, Verilator,
+Icarus Verilog and tclsh, and KLayout's Python module for `make layout-png`. `signoff` judges every figure against the specification's locked limits in
 `signoff/raiband.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`, which CI prints with the rest of the run.
 
