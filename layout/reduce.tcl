@@ -145,7 +145,8 @@ proc ::raiband::reduce::merge_parallel {instances} {
     return $merged
 }
 
-# unbranched chains of the filter segments: each as its two end nodes, its segments and inner nodes
+# unbranched chains of the filter segments: each as its two end nodes, its segments, inner nodes
+# and summed length
 proc ::raiband::reduce::find_chains {instances ports} {
     variable chain_model
     set touches [dict create]
@@ -174,16 +175,21 @@ proc ::raiband::reduce::find_chains {instances ports} {
         set node [expr {$head eq $plus ? $minus : $plus}]
         set members [list $name]
         set nodes {}
+        set width [width $instance]
+        set length [number [dict get $instance params l]]
         dict set used $name 1
         while {[dict exists $inner $node]} {
             lappend nodes $node
             set next [lsearch -inline -not [dict get $segments $node] [lindex $members end]]
+            set segment [dict get $byname $next]
+            if {[width $segment] ne $width} { error "chain through $name changes width" }
+            set length [expr {$length + [number [dict get $segment params l]]}]
             lappend members $next
             dict set used $next 1
-            lassign [dict get $byname $next nets] plus minus
+            lassign [dict get $segment nets] plus minus
             set node [expr {$plus eq $node ? $minus : $plus}]
         }
-        lappend chains [dict create ends [list $head $node] members $members inner $nodes]
+        lappend chains [dict create ends [list $head $node] members $members inner $nodes length $length]
     }
     if {[dict size $used] != [dict size $byname]} { error "a loop of filter segments with no end" }
     return $chains
@@ -211,15 +217,8 @@ proc ::raiband::reduce::merge_chains {instances chains} {
         set name [dict get $instance name]
         if {[dict exists $joined $name]} {
             set chain [dict get $joined $name]
-            set length 0.0
-            set width [width $instance]
-            foreach member $instances {
-                if {[dict get $member name] ni [dict get $chain members]} continue
-                if {[width $member] ne $width} { error "chain through $name changes width" }
-                set length [expr {$length + [number [dict get $member params l]]}]
-            }
             dict set instance nets [lreplace [dict get $instance nets] 0 1 {*}[dict get $chain ends]]
-            dict set instance params l [number $length]
+            dict set instance params l [number [dict get $chain length]]
             lappend result $instance
         } elseif {![dict exists $drop $name]} {
             lappend result $instance
