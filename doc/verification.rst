@@ -88,8 +88,9 @@ drawing, extraction and reduction of the four blocks, both planted faults of the
 (59 s), and the four drawn blocks' own configurations with their DRC, LVS and rows (about 2 min, the bank's
 planted fault included). The run on the schematics earlier that day took 37.5 min and 206 min of user CPU,
 and the first cut's run at a 5 ps step 74 min and 462 CPU-minutes. The whole bench, the longest single run,
-starts only after the model and pushing runs have taken their cores. CI was not run on a machine with fewer
-cores. Dividing the CPU total by the cores estimates about 105 min on two cores, close to CI's limit of
+starts only after the model and pushing runs have taken their cores. A later CI run of the same day on a fresh clone
+of main, whose reduced netlists were byte-identical, took 40.3 min with the same figures, its whole bench
+19.6 min. CI was not run on a machine with fewer cores. Dividing the CPU total by the cores estimates about 105 min on two cores, close to CI's limit of
 120 min, and more than that on one.
 
 Measurements
