@@ -111,12 +111,12 @@ timestep-compare: all
 	  --out build/timestep/$$bench > build/timestep/$$bench.log 2>&1; done
 	@grep -h -E '^(chain|pushing)' build/timestep/*.log
 
-# the model bench with its full 0.1 V sweep at codes 0, 8 and 15
+# the tuning bench with its full 0.1 V sweep at codes 0, 8 and 15
 fold-sweep: all
 	mkdir -p build/fold
-	-signoff sim signoff/raiband.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -D sweep=full \
-	  --out build/fold/run > build/fold/model.log 2>&1
-	@grep -E '^model |^row band' build/fold/model.log
+	-signoff sim signoff/raiband.toml tuning --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -D sweep=full \
+	  --out build/fold/run > build/fold/tuning.log 2>&1
+	@grep -E '^tuning |^row tuning' build/fold/tuning.log
 
 clean:
 	rm -rf build

@@ -64,6 +64,22 @@ meas tran bit3 find v(code3) at=2.96u
 let picked = (bit0 gt 0.9) + 2 * (bit1 gt 0.9) + 4 * (bit2 gt 0.9) + 8 * (bit3 gt 0.9)
 echo code = $&picked
 
+* calibration trace for the datasheet, one sample a reference cycle
+let sample = 0
+while sample < 96
+  let at = 15.625n + sample * 31.25n
+  meas tran trace_bit0 find v(code0) at=$&at
+  meas tran trace_bit1 find v(code1) at=$&at
+  meas tran trace_bit2 find v(code2) at=$&at
+  meas tran trace_bit3 find v(code3) at=$&at
+  meas tran trace_done find v(done) at=$&at
+  let trace_code = (trace_bit0 gt 0.9) + 2 * (trace_bit1 gt 0.9) + 4 * (trace_bit2 gt 0.9) + 8 * (trace_bit3 gt 0.9)
+  let trace_flag = trace_done gt 0.9
+  let trace_us = at * 1e6
+  echo trace $&trace_us $&trace_code $&trace_flag
+  let sample = sample + 1
+end
+
 * each filter resistor carries no current, so the filters come in with no step
 let drop_vvar = v(xdut.xbias.vvar_raw) - v(xdut.vvar)
 let drop_pbias = v(xdut.xbias.pbias_source) - v(xdut.pbias)
