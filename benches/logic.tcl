@@ -28,13 +28,20 @@ if {![file isfile mk/cal.mk]} {
 }
 file mkdir build/cal
 
+# the model at its extracted tt parameters, or at the hand-written example until those exist
+set params model/raiband_vco_tt.params
+if {![file isfile $params]} {
+    set params tests/cases/raiband_vco_model_example.params
+}
+puts stderr "logic: model parameters from $params"
+
 # verilator bench
 set log [run_tool "make cal-tb" make -f mk/cal.mk cal-tb]
 set channel [open build/cal/build.log w]
 puts $channel $log
 close $channel
 
-set output [run_tool "verilator bench" build/cal/raiband_cal_tb +cases=tests/cases/raiband_cal_cases.txt]
+set output [run_tool "verilator bench" build/cal/raiband_cal_tb +params=$params +cases=tests/cases/raiband_cal_cases.txt]
 set cases [figure $output cases]
 set failures [figure $output failures]
 if {$cases == 0} {

@@ -1,5 +1,5 @@
 CAL_RTL := rtl/raiband_cal_clock_gate.sv rtl/raiband_cal.sv
-CAL_TB_SOURCES := tb/raiband_fdiv_source.sv tb/raiband_cal_tb.sv
+CAL_TB_SOURCES := model/raiband_vco_model.sv tb/raiband_cal_tb.sv
 CAL_VERILATOR_FLAGS := -Wall -Wno-ZERODLY --build-jobs 2
 
 .PHONY: cal-tb cal-cosim

@@ -1,0 +1,243 @@
+Real-number model
+=================
+
+``raiband_vco_model`` (``model/raiband_vco_model.sv``) is a SystemVerilog model of the macro's tank and
+divider. It computes the tank frequency from the inductor and the capacitance on each tank node, the
+amplitude from the tank current and loss, a start-up delay and a phase-noise figure, and drives FDIV at the
+tank frequency over 16 so that ``raiband_cal`` runs on it unchanged. Every coefficient comes from a
+parameter file, which holds the results of block simulations at one corner. The model is compared with the
+transistors at every code at 0.9 V, and must agree within 1%.
+
+Equations
+---------
+
+Capacitances and conductances are per side, measured from TP or TN to ground with the two nodes driven in
+antiphase, so the differential capacitance is C_d = C_side / 2. A is the differential peak amplitude.
+Every pair of ``lo`` and ``hi`` values is interpolated linearly in A, and extrapolated beyond the two block
+amplitudes, with the weight
+
+::
+
+    w = (A - amplitude_lo_v) / (amplitude_hi_v - amplitude_lo_v)
+
+The varactor entries are interpolated linearly in VTUNE between tune points and held at the end points.
+
+::
+
+    C_side = wire_f + shunt_f + pair(A) + divider(A) + bank_off(A) + sum of bitK(A) over the bits that are on
+             + varactor(VTUNE, A) + supply_f_per_v (VDD - vdd_ref_v) + temp_f_per_k (T - temp_ref_c) + trim
+    G_side = divider_s(A) + bank_off_s(A) + sum of bitK_s(A) over the bits that are on + varactor_s(VTUNE, A)
+    R_d    = 1 / (series_ohm C_d / L + G_side / 2)
+    I      = current_a + current_a_per_v (VDD - vdd_ref_v) + current_a_per_k (T - temp_ref_c)
+    A      = min((2 / pi) I R_d, 2 common_mode_v)
+    f      = 1 / (2 pi sqrt(L C_d)) sqrt(1 - series_ohm^2 C_d / L)
+
+The inductor's series loss enters R_d as a parallel resistance of L / (series_ohm C_d). A is found by eight
+fixed-point iterations from the middle of the two block amplitudes, and C_side and G_side are then taken at
+that amplitude.
+
+Start-up grows from the amplitude that the supply ramp leaves on the tank, at the rate that the pair's
+small-signal conductance leaves over the tank loss::
+
+    sigma   = (-pair_small_s / 2 - 1 / R_d) / (2 C_d)
+    t_start = ln(0.9 A / seed_v) / sigma
+
+With sigma at or below zero the tank never starts. The model then reports a negative start-up delay, prints
+a message when power_good rises, and keeps FDIV low. Phase noise at an offset df follows Leeson's form::
+
+    L(df) = 10 log10(2 noise_factor k T / P (f / (2 Q df))^2),  P = A^2 / (2 R_d),  Q = R_d sqrt(C_d / L)
+
+with T in kelvin.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vtune, temp_c
+     - real input
+     - supply in V, tuning voltage in V, temperature in C
+   * - code[3:0]
+     - input
+     - bank code
+   * - power_good
+     - input
+     - end of the supply ramp, from which start-up is counted
+   * - trim_f
+     - real input
+     - fixed capacitance per side added to C_side, 0 in normal use
+   * - seed
+     - input
+     - seed of FDIV's start phase
+   * - fdiv
+     - output
+     - tank frequency over 16
+   * - frequency_hz, amplitude_v, startup_s, noise_1mhz_dbc
+     - real output
+     - f, A, t_start and L(1 MHz) at the present inputs
+
+The outputs follow every input at once. FDIV's first edge comes t_start after power_good rises, plus a
+seeded fraction of its period, and every half period lasts eight tank periods at the frequency of that
+moment, so a code change moves it at once. Edge times are kept as absolute reals, so rounding to the time
+precision never accumulates. The parameter file is named by the module parameter ``PARAMETER_FILE``
+(``model/raiband_vco_tt.params`` by default) or by the plusarg ``+params=FILE``.
+
+Parameter file
+--------------
+
+A parameter file holds one ``name value`` pair a line, in SI units, and a line that starts with ``#`` is a
+comment. A missing name, an unknown or repeated name, a value that is not a plain decimal number, tune
+points that do not rise, and a tune_count under 2 each stop the simulation with a fatal error. The tuning
+table has tune_count rows, numbered from 0, of ``tune_v_I``, ``varactor_lo_f_I``, ``varactor_hi_f_I``,
+``varactor_lo_s_I`` and ``varactor_hi_s_I``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Meaning
+     - Source
+   * - vdd_ref_v, temp_ref_c
+     - supply and temperature of the block simulations
+     - the corner
+   * - inductance_h, series_ohm
+     - differential inductance and series loss
+     - the inductor model, raiband_inductor
+   * - wire_f
+     - tank bus wire to the inductor
+     - the wire loads of raiband_vco
+   * - shunt_f
+     - inductor winding capacitance
+     - the inductor model, raiband_inductor
+   * - amplitude_lo_v, amplitude_hi_v
+     - the two differential peak amplitudes of the block simulations
+     - chosen around the tank's amplitude
+   * - pair_lo_f, pair_hi_f
+     - cross-coupled pair and tail
+     - tank block, driven at each amplitude
+   * - pair_small_s
+     - the pair's in-phase conductance at small amplitude, negative
+     - tank block, small signal
+   * - divider_lo_f, divider_hi_f, divider_lo_s, divider_hi_s
+     - divider input load
+     - divider block, driven at each amplitude
+   * - bank_off_lo_f, bank_off_hi_f, bank_off_lo_s, bank_off_hi_s
+     - bank with code 0
+     - bank block at code 0
+   * - bitK_lo_f, bitK_hi_f, bitK_lo_s, bitK_hi_s (K = 0 to 3)
+     - what bit K adds when on
+     - bank block at code 2^K less code 0
+   * - tune_count, tune_v_I
+     - tuning points
+     - varactor block
+   * - varactor_lo_f_I, varactor_hi_f_I, varactor_lo_s_I, varactor_hi_s_I
+     - varactors in series with their coupling capacitors, at VVAR
+     - varactor block with the bias block's VVAR, driven at each amplitude
+   * - supply_f_per_v, temp_f_per_k
+     - change of C_side of all blocks with VDD and temperature at fixed amplitude
+     - all blocks at a second supply and temperature
+   * - current_a, current_a_per_v, current_a_per_k
+     - tank current (tail less M13) and its slopes
+     - bias and tank blocks
+   * - common_mode_v
+     - tank common-mode level
+     - tank block
+   * - noise_factor
+     - excess noise factor of Leeson's form
+     - assumption
+   * - seed_v
+     - amplitude that the supply ramp leaves on the tank
+     - assumption
+
+``tests/cases/raiband_vco_model_example.params`` holds hand-written values near the tank at tt. They come
+from no simulation, and serve the tests and the logic bench until the extracted ``model/raiband_vco_tt.params``
+exists.
+
+Model bench
+-----------
+
+``tb/raiband_vco_model_tb.sv`` runs ``raiband_cal`` on the model, with a 32 MHz reference and VTUNE at
+0.9 V during calibration. A calibration starts a 100 ns supply ramp, raises power_good and releases rst_n at
+its end, and times done from the start of the ramp. A run with no done within 320 reference cycles stops with
+a fatal error. ``make -f mk/model.mk model-tb`` builds it with Verilator into ``build/model``. It takes
+``+params=FILE``, ``+vdd=V`` and ``+temp=C`` (the parameter file's corner by default), ``+seed=S``,
+``+pushing_code=N`` (8 by default) and one of the following modes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Prints
+   * - bench
+     - ``model_code_mhz`` for codes 0 to 15 at 0.9 V, then ``code`` and ``settle_us`` of a calibration from
+       reset, then at the picked code ``model_low_mhz`` and ``model_high_mhz`` (VTUNE at 0.3 and 1.5 V),
+       ``amplitude_v``, ``startup_ns`` and ``pn_1mhz_dbc`` at 0.9 V, and ``model_pushing_mhz_per_v``, the
+       largest slope between neighbouring supplies from 1.62 to 1.98 V in 0.06 V steps at the pushing code
+   * - curve
+     - f at every code against VTUNE from 0.3 to 1.5 V in 0.05 V steps
+   * - pushing
+     - f at every code at 0.9 V against VDD from 1.62 to 1.98 V in 0.06 V steps, with each code's largest
+       slope
+   * - temperature
+     - for -40 to 85 C in 5 C steps, a calibration from reset with its code and settle time, f at 0.9, 0.3
+       and 1.5 V at that code, and the band margin, the smaller of 2400 MHz less f(0.3 V) and f(1.5 V) less
+       2484 MHz
+   * - point
+     - the model's outputs at ``+code=N`` and ``+vtune=V``, and FDIV's edge count, first edge and frequency
+       over 1 us after power_good
+
+Tables go to the file named by ``+table=FILE``, or to the standard output. ``make -f mk/model.mk
+model-tables`` writes the curve, pushing and temperature tables under ``build/model/NAME/``, where NAME is
+the parameter file's, for ``MODEL_PARAMS`` (``model/raiband_vco_tt.params``, or the example until that
+exists) at ``MODEL_VDD`` and ``MODEL_TEMP`` when they are given.
+
+Logic bench
+-----------
+
+``tb/raiband_cal_tb.sv`` runs ``raiband_cal`` around the model at the parameter file's corner and reads its
+cases from ``tests/cases/raiband_cal_cases.txt``. A case that puts one code at a given frequency at 0.9 V
+finds the trim that does so by bisection on the model's frequency, so every other code keeps the bank's
+curve from the parameters. Each run checks the code during reset, that done rises within its limit and then
+holds, and that the picked code is in bounds. A kept code must lie above 2400 MHz, since it read 76 counts
+or more, and the next code up below 2432 MHz, since it read 75 or fewer. A tank that never starts must end on code 8.
+Reset cases drop rst_n inside the counting window of a given trial and release it again, and the search must
+restart from 4'b1000 and end in bounds. The bench prints ``cases``, ``settle_us_worst`` and ``failures``,
+and a ``miss`` line for every failing run. ``benches/logic.tcl`` builds it with ``mk/cal.mk``, runs it on
+``model/raiband_vco_tt.params`` or the example until that exists, and runs the Icarus reset test.
+
+The planted fault ``tests/faults/cal_strict_threshold.patch`` keeps a bit only above 76 counts. The case
+strict_rule_76 puts code 10 at 2437 MHz, where it reads 76, so the faulty logic ends on code 8 or 9 out of
+bounds, and the edge cases at 2432 MHz catch it as well.
+
+Tests
+-----
+
+``tclsh tests/model.test``, run from the repository root, builds the model bench and checks known answers:
+a single fixed capacitance with no loss against 1 / (2 pi sqrt(L C / 2)), the series-loss factor, the supply
+and temperature slopes, a bit's weight, interpolation in VTUNE and in amplitude, the amplitude and its clamp
+at 2 common_mode_v, the start-up delay, the phase noise, FDIV at f / 16, a tank that never starts, the order
+of the codes and the sign of the tuning on the example, and parameter files with a missing, unknown or
+repeated name, a garbled value, a short tuning table or tune points out of order.
+
+Run time
+--------
+
+The times below were measured on this machine with the example parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU time
+   * - Verilator build of either bench (2 jobs)
+     - 28 s
+   * - logic bench, 1510 runs, with the Icarus reset test
+     - 1.5 s
+   * - model bench, bench mode
+     - under 0.01 s
+   * - ``tests/model.test`` once the bench is built
+     - 0.2 s
