@@ -40,6 +40,8 @@ if {[catch {
     set parameters [dict merge \
         [::raiband::blocks::netlist_parameters [file join $root spice raiband_inductor.spice] $macro] \
         [::raiband::blocks::block_parameters $drive $found $vdd $temp $ends $other_temp]]
+    dict set parameters bias_start_s [::raiband::blocks::bias_start $folder $header $netlist $vdd \
+        [expr {[dict get $parameters series_ohm] / 2}]]
 } message]} {
     fail $message
 }

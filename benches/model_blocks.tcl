@@ -207,8 +207,7 @@ proc ::raiband::blocks::Rerun {found prefix} {
     return $rerun
 }
 
-# slopes of the total capacitance, the pair's conductance and the tank current between two runs of
-# the first two points
+# slopes of the total capacitance and the pair's conductance between two runs of the first two points
 proc ::raiband::blocks::Slopes {schedule from to span} {
     variable instances
     set slopes {}
@@ -225,7 +224,6 @@ proc ::raiband::blocks::Slopes {schedule from to span} {
         dict lappend slopes f [expr {([lindex $capacitance 1] - [lindex $capacitance 0]) / $span}]
         dict lappend slopes s [expr {([lindex [Admittance $to pair $point $amplitude] 1] \
             - [lindex [Admittance $from pair $point $amplitude] 1]) / $span}]
-        dict lappend slopes a [expr {([dict get $to current_$point] - [dict get $from current_$point]) / $span}]
     }
     return [dict map {unit values} $slopes {Mean $values}]
 }
@@ -289,8 +287,7 @@ proc ::raiband::blocks::block_parameters {schedule found vdd temp supplies other
     }
     dict set parameters pair_small_s [lindex [Admittance $found pair 2 $small] 1]
 
-    # tank current and common mode at the corner's supply, between the two amplitudes
-    dict set parameters current_a [expr {([dict get $found current_0] + [dict get $found current_1]) / 2}]
+    # common mode at the corner's supply, between the two amplitudes
     dict set parameters common_mode_v [expr {([dict get $found ct_0] + [dict get $found ct_1]) / 2}]
 
     # supply and temperature terms at fixed amplitude
@@ -298,11 +295,9 @@ proc ::raiband::blocks::block_parameters {schedule found vdd temp supplies other
     set slopes [Slopes $schedule [Rerun $found supply0_] [Rerun $found supply[expr {[llength $supplies] - 1}]_] $span]
     dict set parameters supply_f_per_v [dict get $slopes f]
     dict set parameters pair_s_per_v [dict get $slopes s]
-    dict set parameters current_a_per_v [dict get $slopes a]
     set slopes [Slopes $schedule $found [Rerun $found other_] [expr {double($other_temp - $temp)}]]
     dict set parameters temp_f_per_k [dict get $slopes f]
     dict set parameters pair_s_per_k [dict get $slopes s]
-    dict set parameters current_a_per_k [dict get $slopes a]
     return $parameters
 }
 
@@ -346,4 +341,36 @@ proc ::raiband::blocks::write_parameters {path parameters source} {
         puts $stream "$name [expr {[string is integer -strict $value] ? $value : [format %.6g $value]}]"
     }
     close $stream
+}
+
+# the time from the end of a 100 ns supply ramp to 90% of the tank current, on the bias and the pair
+# alone, with the tank nodes held at the centre tap through the inductor's series loss
+proc ::raiband::blocks::bias_start {folder header netlist vdd loss} {
+    set deck "* model bias start\n.include $header\n.include $netlist\n"
+    append deck "vsupply supply 0 pwl(0 0 100n $vdd)\nrsupply supply vdd 0.5\n"
+    append deck "xdone 0 0 0 vdd vdd done sky130_fd_sc_hd__buf_2\n"
+    append deck "xbias vdd 0 pbias nbias voff vvar vbuf m13_drain done raiband_bias\nvm13 ct m13_drain 0\n"
+    append deck "xpair vdd 0 tp tn ct pbias raiband_tank\n"
+    append deck "vp ct sp 0\nrp sp tp $loss\nvn ct sn 0\nrn sn tn $loss\n"
+    append deck ".control\nset num_threads=1\nsave vp#branch vn#branch\ntran 0.1n 600n 0 1n\n"
+    append deck "let tank = i(vp) + i(vn)\n"
+    append deck "meas tran final avg tank from=550n to=600n\n"
+    append deck "let share = 0.9 * final\n"
+    append deck "meas tran reached when tank=\$&share rise=1\n"
+    append deck "let after_ramp = reached - 100n\necho bias_start_s = \$&after_ramp\nrusage time\n.endc\n.end\n"
+    set path [file join $folder bias_start.sp]
+    set stream [open $path w]
+    puts $stream $deck
+    close $stream
+    set log_path [file join $folder bias_start.log]
+    if {[catch {exec ngspice -b $path > $log_path 2> [file join $folder bias_start.err]} message]} {
+        error "ngspice failed on the bias start: $message"
+    }
+    set stream [open $log_path]
+    set log [read $stream]
+    close $stream
+    if {![regexp -line {^bias_start_s = (\S+)$} $log -> seconds] || ![string is double -strict $seconds]} {
+        error "the bias start run gave no time"
+    }
+    return $seconds
 }

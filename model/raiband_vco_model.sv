@@ -1,7 +1,12 @@
 `timescale 1ns / 1fs
 
+// NOISE_FACTOR and SEED_V come from no block simulation. NOISE_FACTOR is Leeson's excess factor, taken
+// as 2 for a cross-coupled pair whose tail noise the centre tap keeps out of the tank. SEED_V is the
+// differential imbalance that the supply ramp leaves on the tank, from which start-up grows.
 module raiband_vco_model #(
-  parameter string PARAMETER_FILE = "model/raiband_vco_tt.params"
+  parameter string PARAMETER_FILE = "model/raiband_vco_tt.params",
+  parameter real   NOISE_FACTOR = 2.0,
+  parameter real   SEED_V = 1.0e-3
 ) (
   input  real         vdd,
   input  real         vtune,
@@ -21,7 +26,6 @@ module raiband_vco_model #(
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real ZERO_CELSIUS_K = 273.15;
   localparam real NOISE_OFFSET_HZ = 1.0e6;
-  localparam int  ITERATIONS = 8;
 
   // parameter file
   real vdd_ref_v;
@@ -34,7 +38,11 @@ module raiband_vco_model #(
   real amplitude_hi_v;
   real pair_lo_f;
   real pair_hi_f;
+  real pair_lo_s;
+  real pair_hi_s;
   real pair_small_s;
+  real pair_s_per_v;
+  real pair_s_per_k;
   real divider_lo_f;
   real divider_hi_f;
   real divider_lo_s;
@@ -55,12 +63,8 @@ module raiband_vco_model #(
   real varactor_hi_s [];
   real supply_f_per_v;
   real temp_f_per_k;
-  real current_a;
-  real current_a_per_v;
-  real current_a_per_k;
   real common_mode_v;
-  real noise_factor;
-  real seed_v;
+  real bias_start_s;
   bit  loaded = 1'b0;
 
   // reading
@@ -175,7 +179,11 @@ module raiband_vco_model #(
     amplitude_hi_v  = take("amplitude_hi_v");
     pair_lo_f       = take("pair_lo_f");
     pair_hi_f       = take("pair_hi_f");
+    pair_lo_s       = take("pair_lo_s");
+    pair_hi_s       = take("pair_hi_s");
     pair_small_s    = take("pair_small_s");
+    pair_s_per_v    = take("pair_s_per_v");
+    pair_s_per_k    = take("pair_s_per_k");
     divider_lo_f    = take("divider_lo_f");
     divider_hi_f    = take("divider_hi_f");
     divider_lo_s    = take("divider_lo_s");
@@ -192,12 +200,8 @@ module raiband_vco_model #(
     end
     supply_f_per_v  = take("supply_f_per_v");
     temp_f_per_k    = take("temp_f_per_k");
-    current_a       = take("current_a");
-    current_a_per_v = take("current_a_per_v");
-    current_a_per_k = take("current_a_per_k");
     common_mode_v   = take("common_mode_v");
-    noise_factor    = take("noise_factor");
-    seed_v          = take("seed_v");
+    bias_start_s    = take("bias_start_s");
 
     count = take("tune_count");
     if (count < 2.0 || count > 1000.0 || count != real'(int'(count)))
@@ -225,8 +229,8 @@ module raiband_vco_model #(
     if (series_ohm < 0.0) $fatal(1, "raiband_vco_model: series_ohm in %s must not be negative", path);
     if (amplitude_hi_v == amplitude_lo_v)
       $fatal(1, "raiband_vco_model: amplitude_lo_v and amplitude_hi_v in %s are equal", path);
-    if (common_mode_v <= 0.0 || noise_factor <= 0.0 || seed_v <= 0.0)
-      $fatal(1, "raiband_vco_model: common_mode_v, noise_factor and seed_v in %s must be positive", path);
+    if (common_mode_v <= 0.0 || bias_start_s < 0.0)
+      $fatal(1, "raiband_vco_model: common_mode_v must be positive and bias_start_s not negative in %s", path);
   endtask
 
   // interpolation
@@ -298,34 +302,35 @@ module raiband_vco_model #(
     return 1.0 / (series_ohm * capacitance_d / inductance_h + conductance_per_side / 2.0);
   endfunction
 
-  function automatic real tank_current(input real supply, input real temp);
-    return current_a + current_a_per_v * (supply - vdd_ref_v) + current_a_per_k * (temp - temp_ref_c);
-  endfunction
-
   function automatic real smaller(input real first, input real second);
     return first < second ? first : second;
   endfunction
 
-  // amplitude by fixed-point iteration from the middle of the two block amplitudes
-  // C_side and G_side are linear in w, so each is taken at w = 0 and 1 and blended inside the loop.
-  // calling them in each iteration made the benches' C++ 41 MB, because Verilator inlines every call.
+  // the pair's in-phase conductance per side, negative, at the corner's tank current
+  function automatic real pair_conductance(input real supply, input real temp, input real share);
+    return blend(pair_lo_s, pair_hi_s, share) + pair_s_per_v * (supply - vdd_ref_v) + pair_s_per_k * (temp - temp_ref_c);
+  endfunction
+
+  // differential conductance that the pair gives less what the tank takes, at weight w
+  function automatic real net_conductance(input real pair, input real capacitance, input real loss);
+    return -pair / 2.0 - series_ohm * capacitance / 2.0 / inductance_h - loss / 2.0;
+  endfunction
+
+  // the amplitude at which the pair's negative conductance cancels the tank's loss, limited where the
+  // drains reach ground. Every term is linear in w, so the crossing is found in one step.
   function automatic real amplitude_at(input logic [3:0] bits, input real tune, input real supply, input real temp,
                                        input real trim);
-    real current = tank_current(supply, temp);
-    real capacitance_lo = capacitance_side(bits, tune, supply, temp, trim, amplitude_lo_v);
-    real capacitance_hi = capacitance_side(bits, tune, supply, temp, trim, amplitude_hi_v);
-    real conductance_lo = conductance_side(bits, tune, amplitude_lo_v);
-    real conductance_hi = conductance_side(bits, tune, amplitude_hi_v);
-    real amplitude = (amplitude_lo_v + amplitude_hi_v) / 2.0;
-    real share;
-    real resistance_d;
-    repeat (ITERATIONS) begin
-      share = weight(amplitude);
-      resistance_d = resistance_differential(blend(capacitance_lo, capacitance_hi, share) / 2.0,
-                                             blend(conductance_lo, conductance_hi, share));
-      amplitude = smaller(2.0 / PI * current * resistance_d, 2.0 * common_mode_v);
-    end
-    return amplitude;
+    real net_lo = net_conductance(pair_conductance(supply, temp, 0.0),
+                                  capacitance_side(bits, tune, supply, temp, trim, amplitude_lo_v),
+                                  conductance_side(bits, tune, amplitude_lo_v));
+    real net_hi = net_conductance(pair_conductance(supply, temp, 1.0),
+                                  capacitance_side(bits, tune, supply, temp, trim, amplitude_hi_v),
+                                  conductance_side(bits, tune, amplitude_hi_v));
+    real amplitude;
+    if (net_lo <= net_hi)
+      $fatal(1, "raiband_vco_model: the pair's conductance does not fall with amplitude at code %0d, %.2f V", bits, tune);
+    amplitude = blend(amplitude_lo_v, amplitude_hi_v, net_lo / (net_lo - net_hi));
+    return smaller(amplitude, 2.0 * common_mode_v);
   endfunction
 
   function automatic real resonance(input real capacitance_d);
@@ -335,13 +340,14 @@ module raiband_vco_model #(
     return 1.0 / (2.0 * PI * $sqrt(inductance_h * capacitance_d)) * $sqrt(1.0 - loss_term);
   endfunction
 
-  // negative for a tank that never starts
+  // the bias's own start after the ramp, then the envelope's growth to 90%; negative for a tank that never
+  // starts
   function automatic real startup_delay(input real amplitude, input real capacitance_d, input real resistance_d);
     real growth = (-pair_small_s / 2.0 - 1.0 / resistance_d) / (2.0 * capacitance_d);
     real delay;
     if (growth <= 0.0 || amplitude <= 0.0) return -1.0;
-    delay = $ln(0.9 * amplitude / seed_v) / growth;
-    return delay > 0.0 ? delay : 0.0;
+    delay = $ln(0.9 * amplitude / SEED_V) / growth;
+    return bias_start_s + (delay > 0.0 ? delay : 0.0);
   endfunction
 
   // Leeson
@@ -350,7 +356,7 @@ module raiband_vco_model #(
     real power = amplitude * amplitude / (2.0 * resistance_d);
     real quality = resistance_d * $sqrt(capacitance_d / inductance_h);
     real ratio = frequency / (2.0 * quality * offset);
-    return 10.0 * $log10(2.0 * noise_factor * BOLTZMANN * (temp + ZERO_CELSIUS_K) / power * ratio * ratio);
+    return 10.0 * $log10(2.0 * NOISE_FACTOR * BOLTZMANN * (temp + ZERO_CELSIUS_K) / power * ratio * ratio);
   endfunction
 
   task automatic evaluate(input logic [3:0] bits, input real tune, input real supply, input real temp,

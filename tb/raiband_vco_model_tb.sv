@@ -13,10 +13,12 @@ module raiband_vco_model_tb;
   localparam int  SUPPLY_POINTS = 7;
   localparam real SUPPLY_LOW_V = 1.62;
   localparam real SUPPLY_STEP_V = 0.06;
+  localparam int  PUSHING_SUPPLY_POINTS [3] = '{0, 3, 6};
   localparam int  TUNE_POINTS = 25;
   localparam real TUNE_STEP_V = 0.05;
   localparam real POINT_WINDOW_NS = 1000.0;
   localparam real QUERY_NS = 0.001;
+  localparam real PLAYBACK_START_NS = 200.0;
 
   logic        clk_ref;
   logic        rst_n;
@@ -41,6 +43,29 @@ module raiband_vco_model_tb;
 
   assign tank_code = hold_code ? held_code : code;
 
+  // playback: raiband_cal on a table of sixteen measured frequencies in place of the model's own
+  logic fdiv_model;
+  logic fdiv_table;
+  bit   playing;
+  real  table_mhz [16];
+
+  assign fdiv = playing ? fdiv_table : fdiv_model;
+
+  initial begin
+    real edge_ns;
+    fdiv_table = 1'b0;
+    forever begin
+      wait (playing && power_good);
+      edge_ns = $realtime + PLAYBACK_START_NS;
+      while (power_good) begin
+        if (edge_ns > $realtime) #(edge_ns - $realtime);
+        fdiv_table = ~fdiv_table;
+        edge_ns += 8.0e3 / table_mhz[code];
+      end
+      fdiv_table = 1'b0;
+    end
+  end
+
   raiband_cal dut (
     .clk_ref (clk_ref),
     .rst_n   (rst_n),
@@ -57,7 +82,7 @@ module raiband_vco_model_tb;
     .power_good     (power_good),
     .trim_f         (trim_f),
     .seed           (seed),
-    .fdiv           (fdiv),
+    .fdiv           (fdiv_model),
     .frequency_hz   (frequency_hz),
     .amplitude_v    (amplitude_v),
     .startup_s      (startup_s),
@@ -168,8 +193,28 @@ module raiband_vco_model_tb;
     $display("startup_ns = %.4f", startup_s * 1.0e9);
     $display("pn_1mhz_dbc = %.3f", noise_dbc);
 
+    // the transistor bench's three supplies, at both ends and the middle of the range
     supply_sweep();
-    $display("model_pushing_mhz_per_v = %.5f", worst_pushing(pushing_code));
+    foreach (PUSHING_SUPPLY_POINTS[i])
+      $display("model_supply_mhz = %.4f", supply_mhz[PUSHING_SUPPLY_POINTS[i]][pushing_code]);
+  endtask
+
+  task automatic run_playback(input string path);
+    int         fd;
+    logic [3:0] picked;
+    real        settle_us;
+
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "cannot open %s", path);
+    for (int k = 0; k < 16; k++) begin
+      if ($fscanf(fd, "%f", table_mhz[k]) != 1 || table_mhz[k] <= 0.0)
+        $fatal(1, "%s holds fewer than 16 frequencies", path);
+    end
+    $fclose(fd);
+    playing = 1'b1;
+    calibrate(picked, settle_us);
+    $display("code = %0d", picked);
+    $display("settle_us = %.4f", settle_us);
   endtask
 
   task automatic run_curve();
@@ -277,9 +322,12 @@ module raiband_vco_model_tb;
     temp_c = 27.0;
     done_ns = -1.0;
 
+    playing = 1'b0;
     if (!$value$plusargs("mode=%s", mode)) mode = "bench";
     table_fd = 32'h8000_0001;
-    if ($value$plusargs("table=%s", table_path)) begin
+    if (mode == "playback") begin
+      if (!$value$plusargs("table=%s", table_path)) $fatal(1, "playback needs +table=FILE");
+    end else if ($value$plusargs("table=%s", table_path)) begin
       table_fd = $fopen(table_path, "w");
       if (table_fd == 0) $fatal(1, "cannot write %s", table_path);
     end
@@ -299,6 +347,7 @@ module raiband_vco_model_tb;
     else if (mode == "pushing") run_pushing();
     else if (mode == "temperature") run_temperature();
     else if (mode == "point") run_point(4'(point_code));
+    else if (mode == "playback") run_playback(table_path);
     else $fatal(1, "unknown mode %s", mode);
     if (table_fd != 32'h8000_0001) $fclose(table_fd);
     $finish;

@@ -20,7 +20,8 @@ set pi 3.141592653589793
 set plain {
     vdd_ref_v 1.8  temp_ref_c 27  inductance_h 4.0e-9  series_ohm 0
     wire_f 2e-12  shunt_f 0  amplitude_lo_v 0.5  amplitude_hi_v 1.0
-    pair_lo_f 0  pair_hi_f 0  pair_small_s -0.01
+    pair_lo_f 0  pair_hi_f 0  pair_lo_s -3e-3  pair_hi_s -0.5e-3  pair_small_s -0.01
+    pair_s_per_v 0  pair_s_per_k 0
     divider_lo_f 0  divider_hi_f 0  divider_lo_s 1e-3  divider_hi_s 1e-3
     bank_off_lo_f 0  bank_off_hi_f 0  bank_off_lo_s 0  bank_off_hi_s 0
     bit0_lo_f 0  bit0_hi_f 0  bit0_lo_s 0  bit0_hi_s 0
@@ -31,8 +32,7 @@ set plain {
     tune_v_0 0.3  varactor_lo_f_0 0  varactor_hi_f_0 0  varactor_lo_s_0 0  varactor_hi_s_0 0
     tune_v_1 1.5  varactor_lo_f_1 0  varactor_hi_f_1 0  varactor_lo_s_1 0  varactor_hi_s_1 0
     supply_f_per_v 0  temp_f_per_k 0
-    current_a 0.5e-3  current_a_per_v 0  current_a_per_k 0
-    common_mode_v 0.6  noise_factor 2  seed_v 1e-6
+    common_mode_v 0.6  bias_start_s 0
 }
 
 proc write_params {name entries {extra ""}} {
@@ -178,32 +178,44 @@ test tune-interpolation {halfway between tune points, and held beyond the ends} 
 
 # amplitude
 
-test amplitude {A = (2/pi) I R_d with R_d = 2 / G_side} -body {
+# the pair gives 1.5 mS and 0.25 mS differentially at 0.5 and 1.0 V against the divider's 0.5 mS, so the
+# conductances cancel at w = 0.8
+test amplitude {A where -pair_s / 2 equals the tank's loss} -body {
     figure [run [write_params fixed $plain] +mode=point] amplitude_v
-} -match near -result [expr {2.0 / $pi * 0.5e-3 * 2000.0}]
+} -match near -result 0.9
 
 test amplitude-clamp {the amplitude stops at 2 common_mode_v} -body {
-    figure [run [write_params strong [dict replace $plain current_a 2e-3]] +mode=point] amplitude_v
-} -match near -result 1.2
+    figure [run [write_params strong [dict replace $plain common_mode_v 0.4]] +mode=point] amplitude_v
+} -match near -result 0.8
 
-test amplitude-current-slope {current_a_per_v raises the current above vdd_ref_v} -body {
-    figure [run [write_params current [dict replace $plain current_a_per_v 1e-3]] +mode=point +vdd=2.0] amplitude_v
-} -match near -result [expr {2.0 / $pi * 0.7e-3 * 2000.0}]
+test amplitude-supply-slope {pair_s_per_v strengthens the pair above vdd_ref_v} -body {
+    figure [run [write_params supply [dict replace $plain pair_s_per_v -1e-3]] +mode=point +vdd=2.0] amplitude_v
+} -match near -result 0.94
+
+test amplitude-loss {the inductor's series loss lowers the amplitude} -body {
+    expr {[figure [run [write_params lossy [dict replace $plain series_ohm 2.0]] +mode=point] amplitude_v] < 0.9}
+} -result 1
 
 test amplitude-weight {a capacitance that grows with amplitude is taken at w = (A - lo) / (hi - lo)} -body {
     figure [run [write_params weighted [dict replace $plain pair_hi_f 200e-15]] +mode=point] frequency_mhz
-} -match near -result [expr {[resonance 4.0e-9 [expr {2e-12 + 200e-15 * (2.0 / $pi - 0.5) / 0.5}]] / 1e6}]
+} -match near -result [expr {[resonance 4.0e-9 [expr {2e-12 + 200e-15 * 0.8}]] / 1e6}]
 
 # start-up and phase noise
 
-test startup {delay = ln(0.9 A / seed_v) / sigma, sigma = (-pair_small_s / 2 - 1 / R_d) / (2 C_d)} -body {
+test startup {delay = ln(0.9 A / SEED_V) / sigma, sigma = (-pair_small_s / 2 - 1 / R_d) / (2 C_d)} -body {
     figure [run [write_params fixed $plain] +mode=point] startup_ns
-} -match near -result [expr {log(0.9 * 2.0 / $pi / 1e-6) / ((0.005 - 0.0005) / 2e-12) * 1e9}]
+} -match near -result [expr {log(0.9 * 0.9 / 1e-3) / ((0.005 - 0.0005) / 2e-12) * 1e9}]
+
+test startup-bias {the bias's own start adds to the growth} -body {
+    set plain_start [figure [run [write_params fixed $plain] +mode=point] startup_ns]
+    set biased [figure [run [write_params biased [dict replace $plain bias_start_s 50e-9]] +mode=point] startup_ns]
+    expr {$biased - $plain_start}
+} -match near -result 50.0
 
 test phase-noise {Leeson at 1 MHz with P = A^2 / (2 R_d) and Q = R_d sqrt(C_d / L)} -body {
     figure [run [write_params fixed $plain] +mode=point] pn_1mhz_dbc
 } -match decibel -result [expr {
-    10.0 * log10(2.0 * 2.0 * 1.380649e-23 * 300.15 / (pow(2.0 / $pi, 2) / 4000.0)
+    10.0 * log10(2.0 * 2.0 * 1.380649e-23 * 300.15 / (pow(0.9, 2) / 4000.0)
                  * pow([resonance 4.0e-9 2e-12] / (2.0 * 2000.0 * sqrt(1e-12 / 4.0e-9) * 1e6), 2))}]
 
 test fdiv {fdiv runs at f / 16, its first edge within one period after the start-up delay} -body {
@@ -224,11 +236,13 @@ test example-bench {the example calibrates inside 3 us and prints every figure} 
     set output [run $example +mode=bench]
     set codes [regexp -all -inline -line {^model_code_mhz = (\S+)$} $output]
     set figures {}
-    foreach name {code settle_us model_low_mhz model_high_mhz amplitude_v startup_ns pn_1mhz_dbc model_pushing_mhz_per_v} {
+    foreach name {code settle_us model_low_mhz model_high_mhz amplitude_v startup_ns pn_1mhz_dbc} {
         lappend figures [string is double -strict [figure $output $name]]
     }
-    list [expr {[llength $codes] / 2}] [expr {[figure $output settle_us] < 3.0}] {*}$figures
-} -result {16 1 1 1 1 1 1 1 1 1}
+    set supplies [regexp -all -inline -line {^model_supply_mhz = (\S+)$} $output]
+    list [expr {[llength $codes] / 2}] [expr {[llength $supplies] / 2}] [expr {[figure $output settle_us] < 3.0}] \
+        {*}$figures
+} -result {16 3 1 1 1 1 1 1 1 1}
 
 # parameter files that must fail
 
@@ -241,16 +255,16 @@ proc fails {path} {
 }
 
 test missing-name {a missing name fails} -body {
-    fails [write_params missing [dict remove [example_entries] seed_v]]
-} -match glob -result {*has no seed_v*}
+    fails [write_params missing [dict remove [example_entries] bias_start_s]]
+} -match glob -result {*has no bias_start_s*}
 
 test missing-tune-point {a tune point short of tune_count fails} -body {
     fails [write_params short_table [dict replace [example_entries] tune_count 8]]
 } -match glob -result {*has no tune_v_7*}
 
 test unknown-name {an unknown name fails} -body {
-    fails [write_params unknown [example_entries] "seed_volts 1e-6\n"]
-} -match glob -result {*unknown name seed_volts*}
+    fails [write_params unknown [example_entries] "bias_start 1e-6\n"]
+} -match glob -result {*unknown name bias_start*}
 
 test garbled-value {a value that is no number fails} -body {
     fails [write_params garbled [dict replace [example_entries] series_ohm 6.1.4]]
