@@ -255,7 +255,9 @@ test png-text {a text chunk written and read back} -setup {
 } -result {test run}
 
 file delete -force $work
-catch {file delete [file dirname $work]}
+foreach folder [list [file dirname $work] [file join $root build]] {
+    catch {file delete $folder}
+}
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
