@@ -6,13 +6,15 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := raiband_tank raiband_varactor raiband_bank raiband_bias
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layout reduced layout-png symbols test run pushing-compare crossed-corners timestep-compare \
+.PHONY: all netlists layout reduced layout-png symbols test run model-params pushing-compare crossed-corners timestep-compare \
   fold-sweep clean
 .NOTPARALLEL:
 
-all: netlists layout reduced cal-cosim cal-tb
+all: netlists layout reduced cal-cosim cal-tb model-tb
 
 include mk/cal.mk
+include mk/model.mk
+include mk/datasheet.mk
 
 netlists: $(NETLISTS)
 
@@ -59,6 +61,8 @@ xschem/%.sym: xschem/%.sch
 test: all
 	tclsh tests/measure.test
 	tclsh tests/reduce.test
+	tclsh tests/model.test
+	tclsh tests/datasheet.test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 run: all
@@ -110,6 +114,13 @@ timestep-compare: all
 	-for bench in pushing pushing_5ps; do signoff sim benches/timestep.toml $$bench --corner tt \
 	  --out build/timestep/$$bench > build/timestep/$$bench.log 2>&1; done
 	@grep -h -E '^(chain|pushing)' build/timestep/*.log
+
+# the model's parameters at tt for the logic bench, from the model bench's block simulations alone
+model-params: all
+	mkdir -p build/model
+	signoff sim signoff/raiband.toml model --corner tt -D stage=parameters --out build/model/params \
+	  > build/model/params.log 2>&1 || { tail -5 build/model/params.log; exit 1; }
+	cp build/model/params/spec/model/tt/model.params model/raiband_vco_tt.params
 
 # the tuning bench with its full 0.1 V sweep at codes 0, 8 and 15
 fold-sweep: all

@@ -28,12 +28,11 @@ if {![file isfile mk/cal.mk]} {
 }
 file mkdir build/cal
 
-# the model at its extracted tt parameters, or at the hand-written example until those exist
+# the model at its tt parameters, from the model bench's block simulations
 set params model/raiband_vco_tt.params
 if {![file isfile $params]} {
-    set params tests/cases/raiband_vco_model_example.params
+    fail "no $params: make model-params writes it"
 }
-puts stderr "logic: model parameters from $params"
 
 # verilator bench
 set log [run_tool "make cal-tb" make -f mk/cal.mk cal-tb]

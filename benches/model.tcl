@@ -22,6 +22,10 @@ set temp $env(SIGNOFF_TEMP)
 set macro [file join $root spice raiband_vco.spice]
 set seed [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne "" ? $env(SIGNOFF_SEED) : 1}]
 set model_bench [file join $root build model raiband_vco_model_tb]
+set stage [expr {[llength $argv] ? [lindex $argv 0] : "whole"}]
+if {$stage ni {whole parameters}} {
+    fail "the stage is whole or parameters, not '$stage'"
+}
 
 # the pushing deck's code, and its supplies at the ends and the middle of the range
 set pushing_code 0
@@ -48,6 +52,10 @@ if {[catch {
 set parameter_file [file join $folder model.params]
 ::raiband::blocks::write_parameters $parameter_file $parameters \
     "block simulations at corner $env(SIGNOFF_CORNER) ($vdd V, $temp C)"
+if {$stage eq "parameters"} {
+    puts "parameters = [dict size $parameters]"
+    exit 0
+}
 
 # transistors: every code at 0.9 V. A code change moves the bank's plates and VOFF, so a code gets
 # 60 ns, and the first one 150 ns from the operating point.

@@ -3,7 +3,8 @@ Real-number model
 
 ``raiband_vco_model`` (``model/raiband_vco_model.sv``) is a SystemVerilog model of the macro's tank and
 divider. It computes the tank frequency from the inductor and the capacitance on each tank node, the
-amplitude from the tank current and loss, a start-up delay and a phase-noise figure, and drives FDIV at the
+amplitude at which the pair's negative conductance cancels the tank's loss, a start-up delay and a
+phase-noise figure, and drives FDIV at the
 tank frequency over 16 so that ``raiband_cal`` runs on it unchanged. Every coefficient comes from a
 parameter file, which holds the results of block simulations at one corner. The model is compared with the
 transistors at every code at 0.9 V, and must agree within 1%.
@@ -28,26 +29,33 @@ The varactor entries are interpolated linearly in VTUNE between tune points and 
              + varactor(VTUNE, A) + supply_f_per_v (VDD - vdd_ref_v) + temp_f_per_k (T - temp_ref_c) + trim
     G_side = divider_s(A) + bank_off_s(A) + sum of bitK_s(A) over the bits that are on + varactor_s(VTUNE, A)
     R_d    = 1 / (series_ohm C_d / L + G_side / 2)
-    I      = current_a + current_a_per_v (VDD - vdd_ref_v) + current_a_per_k (T - temp_ref_c)
-    A      = min((2 / pi) I R_d, 2 common_mode_v)
+    G_pair = pair_s(A) + pair_s_per_v (VDD - vdd_ref_v) + pair_s_per_k (T - temp_ref_c)
+    A      = min(A where -G_pair / 2 = 1 / R_d, 2 common_mode_v)
     f      = 1 / (2 pi sqrt(L C_d)) sqrt(1 - series_ohm^2 C_d / L)
 
-The inductor's series loss enters R_d as a parallel resistance of L / (series_ohm C_d). A is found by eight
-fixed-point iterations from the middle of the two block amplitudes, and C_side and G_side are then taken at
-that amplitude.
+The inductor's series loss enters R_d as a parallel resistance of L / (series_ohm C_d). G_pair is the
+pair's in-phase conductance per side, negative, measured with the bias block's tail current flowing, so the
+tank current and its supply and temperature slopes act through it. Every term of -G_pair / 2 - 1 / R_d is
+linear in w, so the amplitude where it crosses zero is found in one step, and C_side and G_side are then
+taken at that amplitude. The plan's current-source estimate, A = (2 / pi) I R_d, read 0.86 V at code 0 at
+tt against 1.05 V from the conductances, because the grounded-source pair does not switch its current
+fully, so the model uses the conductances.
 
-Start-up grows from the amplitude that the supply ramp leaves on the tank, at the rate that the pair's
-small-signal conductance leaves over the tank loss::
+Start-up waits for the bias, then grows from the imbalance that the supply ramp leaves on the tank, at the
+rate that the pair's small-signal conductance leaves over the tank loss::
 
     sigma   = (-pair_small_s / 2 - 1 / R_d) / (2 C_d)
-    t_start = ln(0.9 A / seed_v) / sigma
+    t_start = bias_start_s + ln(0.9 A / SEED_V) / sigma
 
 With sigma at or below zero the tank never starts. The model then reports a negative start-up delay, prints
 a message when power_good rises, and keeps FDIV low. Phase noise at an offset df follows Leeson's form::
 
-    L(df) = 10 log10(2 noise_factor k T / P (f / (2 Q df))^2),  P = A^2 / (2 R_d),  Q = R_d sqrt(C_d / L)
+    L(df) = 10 log10(2 NOISE_FACTOR k T / P (f / (2 Q df))^2),  P = A^2 / (2 R_d),  Q = R_d sqrt(C_d / L)
 
-with T in kelvin.
+with T in kelvin. NOISE_FACTOR (2) and SEED_V (1 mV) are module parameters, because no block simulation
+gives them. The noise factor is an assumption for a cross-coupled pair whose tail noise the centre tap keeps
+out of the tank, so the model's phase noise is a rough figure beside the noise bench's estimate. The growth
+term is a few nanoseconds at every corner, and the start-up delay is mostly bias_start_s.
 
 Ports
 -----
@@ -119,9 +127,15 @@ table has tune_count rows, numbered from 0, of ``tune_v_I``, ``varactor_lo_f_I``
    * - pair_lo_f, pair_hi_f
      - cross-coupled pair and tail
      - tank block, driven at each amplitude
+   * - pair_lo_s, pair_hi_s
+     - the pair's in-phase conductance per side at each amplitude, negative
+     - tank block with the bias block's tail current, driven at each amplitude
    * - pair_small_s
      - the pair's in-phase conductance at small amplitude, negative
-     - tank block, small signal
+     - tank block, driven at 0.1 V
+   * - pair_s_per_v, pair_s_per_k
+     - change of the pair's conductance with VDD and temperature
+     - tank and bias blocks at a second supply and temperature
    * - divider_lo_f, divider_hi_f, divider_lo_s, divider_hi_s
      - divider input load
      - divider block, driven at each amplitude
@@ -140,22 +154,15 @@ table has tune_count rows, numbered from 0, of ``tune_v_I``, ``varactor_lo_f_I``
    * - supply_f_per_v, temp_f_per_k
      - change of C_side of all blocks with VDD and temperature at fixed amplitude
      - all blocks at a second supply and temperature
-   * - current_a, current_a_per_v, current_a_per_k
-     - tank current (tail less M13) and its slopes
-     - bias and tank blocks
    * - common_mode_v
      - tank common-mode level
-     - tank block
-   * - noise_factor
-     - excess noise factor of Leeson's form
-     - assumption
-   * - seed_v
-     - amplitude that the supply ramp leaves on the tank
-     - assumption
+     - tank block, the centre tap's mean between the two amplitudes
+   * - bias_start_s
+     - time from the end of a 100 ns supply ramp to 90% of the tank current
+     - bias and tank blocks, with the tank nodes held at the centre tap through the inductor's loss
 
 ``tests/cases/raiband_vco_model_example.params`` holds hand-written values near the tank at tt. They come
-from no simulation, and serve the tests and the logic bench until the extracted ``model/raiband_vco_tt.params``
-exists.
+from no simulation, and serve the tests alone.
 
 Model bench
 -----------
@@ -175,8 +182,12 @@ a fatal error. ``make -f mk/model.mk model-tb`` builds it with Verilator into ``
    * - bench
      - ``model_code_mhz`` for codes 0 to 15 at 0.9 V, then ``code`` and ``settle_us`` of a calibration from
        reset, then at the picked code ``model_low_mhz`` and ``model_high_mhz`` (VTUNE at 0.3 and 1.5 V),
-       ``amplitude_v``, ``startup_ns`` and ``pn_1mhz_dbc`` at 0.9 V, and ``model_pushing_mhz_per_v``, the
-       largest slope between neighbouring supplies from 1.62 to 1.98 V in 0.06 V steps at the pushing code
+       ``amplitude_v``, ``startup_ns`` and ``pn_1mhz_dbc`` at 0.9 V, and ``model_supply_mhz`` at the pushing
+       code and 0.9 V for 1.62, 1.80 and 1.98 V, the transistor bench's three supplies
+   * - playback
+     - ``code`` and ``settle_us`` of a calibration from reset with FDIV made from a table of sixteen
+       frequencies (``+table=FILE``, MHz, codes 0 to 15) in place of the model's, starting 200 ns after
+       the ramp
    * - curve
      - f at every code against VTUNE from 0.3 to 1.5 V in 0.05 V steps
    * - pushing
@@ -192,8 +203,8 @@ a fatal error. ``make -f mk/model.mk model-tb`` builds it with Verilator into ``
 
 Tables go to the file named by ``+table=FILE``, or to the standard output. ``make -f mk/model.mk
 model-tables`` writes the curve, pushing and temperature tables under ``build/model/NAME/``, where NAME is
-the parameter file's, for ``MODEL_PARAMS`` (``model/raiband_vco_tt.params``, or the example until that
-exists) at ``MODEL_VDD`` and ``MODEL_TEMP`` when they are given.
+the parameter file's, for ``MODEL_PARAMS`` (``model/raiband_vco_tt.params`` by default) at ``MODEL_VDD``
+and ``MODEL_TEMP`` when they are given.
 
 Logic bench
 -----------
@@ -207,7 +218,7 @@ or more, and the next code up below 2432 MHz, since it read 75 or fewer. A tank 
 Reset cases drop rst_n inside the counting window of a given trial and release it again, and the search must
 restart from 4'b1000 and end in bounds. The bench prints ``cases``, ``settle_us_worst`` and ``failures``,
 and a ``miss`` line for every failing run. ``benches/logic.tcl`` builds it with ``mk/cal.mk``, runs it on
-``model/raiband_vco_tt.params`` or the example until that exists, and runs the Icarus reset test.
+``model/raiband_vco_tt.params``, and runs the Icarus reset test.
 
 The planted fault ``tests/faults/cal_strict_threshold.patch`` keeps a bit only above 76 counts. The case
 strict_rule_76 puts code 10 at 2437 MHz, where it reads 76, so the faulty logic ends on code 8 or 9 out of

@@ -2,8 +2,7 @@ MODEL_RTL := rtl/raiband_cal_clock_gate.sv rtl/raiband_cal.sv
 MODEL_SOURCES := model/raiband_vco_model.sv tb/raiband_vco_model_tb.sv
 MODEL_VERILATOR_FLAGS := -Wall -Wno-ZERODLY --build-jobs 2
 
-# the extracted tt parameters once they exist, the hand-written example until then
-MODEL_PARAMS ?= $(firstword $(wildcard model/raiband_vco_tt.params) tests/cases/raiband_vco_model_example.params)
+MODEL_PARAMS ?= model/raiband_vco_tt.params
 MODEL_TABLES := build/model/$(basename $(notdir $(MODEL_PARAMS)))
 MODEL_PLUSARGS := +params=$(MODEL_PARAMS) $(if $(MODEL_VDD),+vdd=$(MODEL_VDD)) $(if $(MODEL_TEMP),+temp=$(MODEL_TEMP))
 
