@@ -1,7 +1,8 @@
 # clocks
 create_clock -name clk_ref -period 31.25 [get_ports clk_ref]
 
-# fdiv peaks at 191 MHz (3055 MHz over 16, ff_cold at code 0); 4.5 ns is 222 MHz, about 15% above
+# fdiv peaks at 191 MHz (3055 MHz over 16, ff_cold at code 0), and 4.5 ns (222 MHz) is about
+# 16% above it
 create_clock -name fdiv -period 4.5 [get_ports fdiv]
 
 # the counters behind the clock gate see fdiv through its GCLK pin only
