@@ -15,6 +15,7 @@ all: netlists layout reduced cal-cosim cal-tb model-tb
 include mk/cal.mk
 include mk/model.mk
 include mk/datasheet.mk
+include mk/flow.mk
 
 netlists: $(NETLISTS)
 

@@ -110,7 +110,8 @@ proc ::raiband::blocks::Deck {header netlist vdd schedule supplies other_temp} {
         append deck [Measures [lrange $starts 0 1] $window supply${index}_]
         incr index
     }
-    append deck "destroy all\nalterparam rail=$vdd\noption temp=$other_temp\nreset\ntran $step $first_end 0 $step\n"
+    # reset restores the netlist's temperature, so the option comes after it
+    append deck "destroy all\nalterparam rail=$vdd\nreset\noption temp=$other_temp\ntran $step $first_end 0 $step\n"
     append deck [Measures [lrange $starts 0 1] $window other_]
     append deck "rusage time\n.endc\n.end\n"
     return [list $deck [llength $starts]]
@@ -295,6 +296,9 @@ proc ::raiband::blocks::block_parameters {schedule found vdd temp supplies other
     set slopes [Slopes $schedule [Rerun $found supply0_] [Rerun $found supply[expr {[llength $supplies] - 1}]_] $span]
     dict set parameters supply_f_per_v [dict get $slopes f]
     dict set parameters pair_s_per_v [dict get $slopes s]
+    if {[dict get $found other_current_0] == [dict get $found current_0]} {
+        error "the run at $other_temp C repeats the corner's figures: its temperature did not take"
+    }
     set slopes [Slopes $schedule $found [Rerun $found other_] [expr {double($other_temp - $temp)}]]
     dict set parameters temp_f_per_k [dict get $slopes f]
     dict set parameters pair_s_per_k [dict get $slopes s]

@@ -86,18 +86,24 @@ tuning window in "Tuning-window budget", the drawn blocks in "The drawn core", t
 
 ## Building and testing
 
-The project needs `signoff`, the machine's sign-off command, besides ngspice 45, xschem, Magic, Verilator,
-Icarus Verilog and tclsh, and KLayout's Python module for `make layout-png`. `signoff` judges every figure against the specification's locked limits in
+The project needs `signoff`, the machine's sign-off command, besides ngspice 45, xschem, Magic, Netgen,
+KLayout, Verilator, Icarus Verilog, tclsh with tcllib, and the OpenROAD flow scripts in `$FLOW_HOME` with
+OpenROAD, Yosys and OpenSTA. `make layout-png` needs KLayout's Python module, and `make plots` needs gnuplot
+(Debian's gnuplot-nox). `signoff` judges every figure against the specification's locked limits in
 `signoff/raiband.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`, which CI prints with the rest of the run.
 
 | Command | Does |
 |---|---|
-| `make` | netlists the five xschem leaves into build/xschem, draws the tank, varactor, bank and bias blocks into build/layout, extracts them and reduces their netlists into build/reduced, builds the calibration logic for ngspice's d_cosim and its Verilator bench |
-| `make test` | the test command: the measurement tests, then `signoff run` on each configuration in signoff/ |
+| `make` | netlists the five xschem leaves into build/xschem, draws the tank, varactor, bank and bias blocks into build/layout, extracts them and reduces their netlists into build/reduced, builds the calibration logic for ngspice's d_cosim, its Verilator bench and the model's bench |
+| `make test` | the test command: the measurement, reducer, model and datasheet tests, then `signoff run` on each configuration in signoff/ |
 | `make run` | the whole circuit with its logic at typical: picked code, settling time and frequency |
 | `make pushing-compare` | pushing at ss_cold, tt and ff_hot with and without M13, from a copy of the netlists |
-| `make fold-sweep` | the model bench with its full 0.1 V tuning sweep at codes 0, 8 and 15 |
+| `make fold-sweep` | the tuning bench with its full 0.1 V sweep at codes 0, 8 and 15 |
+| `make model-params` | model/raiband_vco_tt.params, the model's parameters from the model bench's block simulations at tt |
+| `make model-tables` | the model's tuning curve at every code, pushing at every code and calibration from -40 to 85 C, into build/model |
+| `make flow` | raiband_cal through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners |
+| `make datasheet`, `make plots` | the datasheet's tables, the results table below and the datasheet's plots, from the signoff run in build/signoff/raiband |
 | `make crossed-corners` | each block's shortest bench at crossed corners (process against supply, passives against transistors) |
 | `make timestep-compare` | the chain and pushing benches at a 5 ps step beside the 20 ps step the benches use |
 | `make layout-png` | doc/raiband_core.png, the drawn blocks side by side, with KLayout |
@@ -112,7 +118,9 @@ CI (`.ci/run`) installs the Debian packages it calls, checks the machine's tools
 | layout/ | a Magic script for each drawn block, the netlist reducer and the script of the core's picture |
 | spice/ | raiband_vco, the macro, and the inductor model |
 | rtl/, tb/ | calibration logic, its d_cosim wrapper, and its benches |
+| model/ | the real-number model raiband_vco_model and its generated tt parameters |
+| flow/ | the OpenROAD flow's configuration, constraints and run script for raiband_cal |
 | benches/ | ngspice decks, the command benches in Tcl, and the measurement procedures in benches/lib |
 | signoff/ | the macro's configuration, one for each drawn block, the copied locked limits and the pending list |
-| doc/ | design review, tuning-window budget, verification notes, and a note on each design failure |
+| doc/ | datasheet with its generated tables and plots, design review, tuning-window budget, model, flow and verification notes, and a note on each design failure |
 | tests/ | measurement tests, test cases, and planted faults |
