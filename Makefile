@@ -116,11 +116,13 @@ timestep-compare: all
 	  --out build/timestep/$$bench > build/timestep/$$bench.log 2>&1; done
 	@grep -h -E '^(chain|pushing)' build/timestep/*.log
 
-# the model's parameters at tt for the logic bench, from the model bench's block simulations alone
+# the model's parameters at tt for the logic bench, from the model bench's block simulations alone; the
+# rows of that bench are not measured in such a run, so signoff's exit status is not the test
 model-params: all
 	mkdir -p build/model
-	signoff sim signoff/raiband.toml model --corner tt -D stage=parameters --out build/model/params \
-	  > build/model/params.log 2>&1 || { tail -5 build/model/params.log; exit 1; }
+	-signoff sim signoff/raiband.toml model --corner tt -D stage=parameters --out build/model/params \
+	  > build/model/params.log 2>&1
+	grep -q '^parameters = ' build/model/params/spec/model/tt/command.log
 	cp build/model/params/spec/model/tt/model.params model/raiband_vco_tt.params
 
 # the tuning bench with its full 0.1 V sweep at codes 0, 8 and 15

@@ -57,13 +57,13 @@ if {$stage eq "parameters"} {
     exit 0
 }
 
-# transistors: every code at 0.9 V. A code change moves the bank's plates and VOFF, so a code gets
-# 60 ns, and the first one 150 ns from the operating point.
+# transistors: every code at 0.9 V. A code change moves the bank's plates and VOFF, and the frequency
+# settles within 1 MHz 40 ns later, so a code gets 45 ns, and the first one 150 ns from the operating point.
 set schedule [list [list 0 0 0.9 150e-9]]
 set time 170e-9
 for {set code 1} {$code < 16} {incr code} {
-    lappend schedule [list $time $code 0.9 60e-9]
-    set time [expr {$time + 78e-9}]
+    lappend schedule [list $time $code 0.9 45e-9]
+    set time [expr {$time + 63e-9}]
 }
 if {[catch {::raiband::tank::sweep $folder codes $header $netlist $macro $vdd $schedule} table]} {
     fail $table
@@ -131,7 +131,7 @@ foreach line [split $output \n] {
     }
 }
 puts "code = $picked"
-puts "model_code = $model_picked"
+puts "model_code = [expr {int($model_picked)}]"
 puts "low_mhz = [format %.2f $low]"
 puts "high_mhz = [format %.2f $high]"
 puts "margin_mhz = [format %.2f [band_margin $low $high]]"

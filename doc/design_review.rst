@@ -23,7 +23,8 @@ covers it.
      - high
      - Gates coupled through cap_mim_m3_1 and biased at VVAR from the bias block, so gate to well stays
        between about +1.0 and -0.5 V and the frequency rises with VTUNE.
-     - model bench, VTUNE in 0.1 V steps at codes 0, 8 and 15 at every corner, where a fold fails the run
+     - tuning bench, VTUNE in 0.1 V steps at codes 0, 8 and 15 at every corner, judged by the project's
+       tuning_rises row (every step must rise); ``make fold-sweep`` for every 0.1 V step
    * - R2
      - A bit kept when the count exceeds 76 lets the search end on a code near 2.488 GHz, and band coverage
        then misses by 11 MHz.
@@ -59,8 +60,8 @@ covers it.
    * - R7
      - Eighteen steady-frequency runs per corner, each from a supply ramp, overrun the CI time.
      - medium
-     - Steady-frequency runs start from the operating point with a differential kick. The model bench steps
-       code and tuning inside one transient.
+     - Steady-frequency runs start from the operating point with a differential kick. The model and tuning
+       benches step code and tuning inside one transient.
      - CI time, recorded in the bench table of the verification notes
    * - S1
      - Three supply points with no defined slope hide curvature. With 2442.0, 2444.5 and 2442.0 MHz at

@@ -224,6 +224,33 @@ The planted fault ``tests/faults/cal_strict_threshold.patch`` keeps a bit only a
 strict_rule_76 puts code 10 at 2437 MHz, where it reads 76, so the faulty logic ends on code 8 or 9 out of
 bounds, and the edge cases at 2432 MHz catch it as well.
 
+Records
+-------
+
+Three records are too long for CI and run on the model at the committed tt parameters. ``make
+model-records`` writes them into ``doc/records``, each file headed by the line that says how it was made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Contents
+     - Result at tt
+   * - ``model_curve.txt``
+     - f at every code against VTUNE from 0.3 to 1.5 V in 0.05 V steps
+     - every code rises across the window, from 2172 MHz (code 15 at 0.3 V) to 2959 MHz (code 0 at 1.5 V)
+   * - ``model_pushing.txt``
+     - f at every code at 0.9 V against VDD from 1.62 to 1.98 V in 0.06 V steps, with each code's worst slope
+     - at most 1.99 MHz/V, at code 0, falling to lower codes' smaller varactor share
+   * - ``model_temperature.txt``
+     - calibration from reset at -40 to 85 C in 5 C steps, with the picked code, its settling time, f at
+       0.9, 0.3 and 1.5 V and the band margin
+     - code 8, or 9 where code 8 lies in the counter's uncertain zone, 2.64 us, margin 75.7 MHz or more
+
+The model's temperature terms are the slopes of a single step of 20 C from the block simulations' corner,
+so the temperature record extrapolates them linearly over the whole range. The supply terms come from
+1.62 and 1.98 V in the same way.
+
 Tests
 -----
 
