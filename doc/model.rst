@@ -241,7 +241,7 @@ model-records`` writes them into ``doc/records``, each file headed by the line t
      - every code rises across the window, from 2172 MHz (code 15 at 0.3 V) to 2959 MHz (code 0 at 1.5 V)
    * - ``model_pushing.txt``
      - f at every code at 0.9 V against VDD from 1.62 to 1.98 V in 0.06 V steps, with each code's worst slope
-     - at most 1.99 MHz/V, at code 0, falling to lower codes' smaller varactor share
+     - at most 1.99 MHz/V, at code 0, and less at higher codes, where the varactors hold a smaller share
    * - ``model_temperature.txt``
      - calibration from reset at -40 to 85 C in 5 C steps, with the picked code, its settling time, f at
        0.9, 0.3 and 1.5 V and the band margin
