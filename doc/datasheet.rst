@@ -154,9 +154,10 @@ Tuning
 ~~~~~~
 
 Once DONE is high, the loop may move VTUNE over 0.3 to 1.5 V. The filters come in with no step, because
-their resistors carry no current. The varactors' gate bias settles through its filter, which takes tens
-of microseconds after a VTUNE step of 0.6 V, so the frequency follows large steps slowly. Small steps of a
-locked loop are not affected.
+their resistors carry no current. A large VTUNE step moves charge between the varactor gates and VVAR,
+which then returns through VVAR's filter with a time constant of tens of microseconds, so the frequency
+drifts after such a step. This drift has not been simulated, because the whole-circuit bench takes DONE
+low again before its VTUNE steps.
 
 If FDIV does not toggle within 128 reference cycles of reset, the search is skipped, the code stays at
 4'b1000 and done rises.
