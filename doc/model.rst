@@ -247,6 +247,11 @@ model-records`` writes them into ``doc/records``, each file headed by the line t
        0.9, 0.3 and 1.5 V and the band margin
      - code 8, or 9 where code 8 lies in the counter's uncertain zone, 2.64 us, margin 75.7 MHz or more
 
+The block simulations drive the tank nodes at 0.8 and 1.2 V, which bracket the transistors' amplitude at
+most codes and corners. Below 0.8 V the model extrapolates. A trial run of the model bench at ss_cold with
+0.5 and 1.2 V raised the worst error from 0.32% to 0.68%, because the pair's capacitance is not linear over
+the wider span (at ss_cold 619, 625 and 657 fF per side at 0.5, 0.8 and 1.2 V), so the bracket was kept.
+
 The model's temperature terms are the slopes of a single step of 20 C from the block simulations' corner,
 so the temperature record extrapolates them linearly over the whole range. The supply terms come from
 1.62 and 1.98 V in the same way.

@@ -188,10 +188,15 @@ module raiband_vco_model_tb;
     $display("model_high_mhz = %.4f", code_mhz[picked]);
 
     // the model's own outputs, at the picked code and 0.9 V
-    if (startup_s < 0.0) $fatal(1, "the tank does not start at code %0d", picked);
-    $display("amplitude_v = %.5f", amplitude_v);
-    $display("startup_ns = %.4f", startup_s * 1.0e9);
-    $display("pn_1mhz_dbc = %.3f", noise_dbc);
+    // a tank that never starts has no amplitude, start-up or noise to print, and its calibration has
+    // already ended on the reset code after the activity timeout
+    if (startup_s < 0.0) begin
+      $display("the model's tank does not start at code %0d", picked);
+    end else begin
+      $display("amplitude_v = %.5f", amplitude_v);
+      $display("startup_ns = %.4f", startup_s * 1.0e9);
+      $display("pn_1mhz_dbc = %.3f", noise_dbc);
+    end
 
     // the transistor bench's three supplies, at both ends and the middle of the range
     supply_sweep();

@@ -232,6 +232,12 @@ test dead-tank {a pair weaker than the tank loss never starts and fdiv stays low
         [regexp {the tank does not start} $output]
 } -result {1 0 1}
 
+test dead-tank-bench {a tank that never starts ends calibration on the reset code after the timeout} -body {
+    set output [run [write_params weak_bench [dict replace $plain pair_small_s -0.0005]] +mode=bench]
+    list [figure $output code] [expr {[figure $output settle_us] > 4.0}] [regexp -line {^amplitude_v = } $output] \
+        [regexp {tank does not start at code 8} $output]
+} -result {8 1 0 1}
+
 test example-bench {the example calibrates inside 3 us and prints every figure} -body {
     set output [run $example +mode=bench]
     set codes [regexp -all -inline -line {^model_code_mhz = (\S+)$} $output]

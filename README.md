@@ -82,7 +82,7 @@ caught in the same run: the bank unit wired to the wrong bit fails LVS, the star
 mirror, patched into the schematic and the layout script alike, fails bias_startup, the varactors at half
 their count, in the schematic and the layout alike, fail band_coverage in the model bench, and a bit kept
 only above 76 counts fails the logic bench. Pushing with M13
-removed, run on the schematics, is recorded in "Supply pushing with and without M13", the budget of the
+removed, run on the schematics and again on the drawn core, is recorded in "Supply pushing with and without M13", the budget of the
 tuning window in "Tuning-window budget", the drawn blocks in "The drawn core", the crossed corners in
 "Crossed corners", and the benches with their run times in "Verification", all under doc/.
 
