@@ -251,6 +251,10 @@ The block simulations drive the tank nodes at 0.8 and 1.2 V, which bracket the t
 most codes and corners. Below 0.8 V the model extrapolates. A trial run of the model bench at ss_cold with
 0.5 and 1.2 V raised the worst error from 0.32% to 0.68%, because the pair's capacitance is not linear over
 the wider span (at ss_cold 619, 625 and 657 fF per side at 0.5, 0.8 and 1.2 V), so the bracket was kept.
+Far outside the bracket the conductances no longer describe the pair. Under the planted inductor fault
+(2.65 nH in place of 4.0 nH) the transistors oscillated at every code at ss_cold, while the model, which
+extrapolated its amplitude well below 0.8 V, found no start at code 8 (``signoff sim`` of the model bench
+on a patched copy at ss_cold, 2026-12-20).
 
 The model's temperature terms are the slopes of a single step of 20 C from the block simulations' corner,
 so the temperature record extrapolates them linearly over the whole range. The supply terms come from

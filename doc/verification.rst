@@ -18,9 +18,9 @@ the frequency has settled. They run at a fixed 20 ps step and correct every freq
 integration (see the note on the time step), and ``make timestep-compare`` checks that against a 5 ps step.
 Benches other than whole hold DONE low through a kit buffer, so the filters are bypassed. Their resistors
 carry no current, so the operating point is the one after calibration, and the filters' time constants of
-8 to 40 us stay out of runs of a few hundred nanoseconds. The time of a run is its wall time in the CI run of
-2026-12-20 that started at 13:16 UTC, on the drawn core, which never ran more simulations than it had cores,
-so it is close to the run's CPU time.
+8 to 40 us stay out of runs of a few hundred nanoseconds. The time of a run is its wall time, from the first
+to the last file of its run folder, in the CI run of commit 717b137 that started on 2026-12-20 at 17:06 UTC on
+8 cores. CPU time was not recorded separately, so these are upper bounds of it where runs shared cores.
 
 .. list-table::
    :header-rows: 1
@@ -31,67 +31,117 @@ so it is close to the run's CPU time.
      - Simulated
      - CPU of a run
    * - model
-     - raiband_vco at every code at 0.9 V, VTUNE at 0.3 and 0.9 V and in 0.1 V steps from 1.1 to 1.5 V at
-       codes 0, 8 and 15 in one transient, then the code that raiband_cal picks from that table
-       (Verilator stand-in) at 0.3 and 1.5 V; ``make fold-sweep`` runs every 0.1 V step
-     - band_coverage
-     - 3.0 us
-     - 13.3 to 15.4 min
+     - block simulations (tank, varactor, bank and divider each on tank nodes of its own, driven in
+       antiphase at 2.44 GHz and 0.8 and 1.2 V about the centre tap, with the bias block), the bias's start
+       after a 100 ns ramp, then raiband_vco at every code at 0.9 V in one transient, at code 0 and 0.9 V at
+       1.62, 1.80 and 1.98 V, and at the picked code at 0.3 and 1.5 V; the model runs at the same corner on
+       the parameters of the block simulations
+     - band_coverage, calibration_model, model_agreement
+     - 2.5 us
+     - 11.6 to 12.7 min
+   * - tuning
+     - raiband_vco at codes 0, 8 and 15, VTUNE at 0.3 and 0.9 V and in 0.1 V steps from 1.1 to 1.5 V in one
+       transient; ``make fold-sweep`` runs every 0.1 V step
+     - tuning_rises
+     - 1.7 us
+     - 5.6 to 7.2 min
    * - whole
      - raiband_vco with raiband_cal in d_cosim, kit cells on every logic pin, 100 ns supply ramp, reset
        released at its end, DONE from the logic, then VTUNE at 0.3 and 1.5 V with DONE low again
      - calibration, calibration_band, filters_at_done
      - 3.2 us
-     - 16.9 min
+     - 16.5 min
    * - pushing
      - raiband_vco at code 0 and 0.9 V, seven supply points from 1.62 to 1.98 V, each from its own operating
        point, with M13's current at each point
      - pushing, pushing_mismatch
      - 7 x 120 ns
-     - 2.9 to 3.3 min
+     - 2.6 to 3.6 min
    * - startup
      - raiband_vco at code 8 after a 100 ns supply ramp, with seeded thermal noise across the tank
      - startup
      - 500 ns
-     - 1.4 to 2.5 min
+     - 1.6 to 2.2 min
    * - chain
      - raiband_vco at code 0 and 1.5 V, code 15 and 0.3 V, code 8 and 0.9 V
      - divide_ratio, current
      - 3 x 160 ns
-     - 1.6 to 1.9 min
+     - 1.2 to 1.5 min
    * - noise
      - raiband_vco at code 0, five transients for the carrier and the sensitivities to the control voltage,
        the tank current and VOFF, then ``.noise`` at the operating point with DONE high
      - phase_noise
      - 5 x 160 ns
-     - 2.7 to 3.1 min
+     - 2.4 to 2.7 min
    * - bias_start
      - two raiband_bias with the tank and divider as DC loads, 10 us and 100 ns ramps
      - bias_startup
      - 15 us
-     - 10 to 18 s
+     - 13 to 16 s
    * - bias_loop
      - raiband_vco with the bias block's loop cut at the gate of M2, ``.ac``
      - bias_loop
      - none
-     - 5 s
+     - 2 to 4 s
    * - logic
-     - Verilator bench of raiband_cal against the frequency stand-in, Icarus reset test
+     - Verilator bench of raiband_cal around raiband_vco_model at its tt parameters, Icarus reset test
      - logic_bench, logic_reset
      - none
-     - 2 s, 30 s with its build
+     - 1 s, 30 s with its build
+   * - flow
+     - raiband_cal through the stock OpenROAD flow on sky130hd, OpenSTA at the slow and fast Liberty with
+       the routed parasitics and a 5% derate, and the routed netlist through the reset test in Icarus
+     - flow_routing, flow_slack_slow, flow_slack_fast, flow_gate_reset
+     - none
+     - 3.4 min
 
-The runs add up to about 199 CPU-minutes: model 70, pushing 79 over its 25 runs (five corners and ten
-mismatch samples at each of tt and ss_cold), whole 17, noise 15, startup 9 and chain 9. That CI run, on a
-fresh clone with 8 cores, took 38.1 min from start to its last verdict for the whole of ``.ci/run``:
-drawing, extraction and reduction of the four blocks, both planted faults of the macro's configuration
-(59 s), and the four drawn blocks' own configurations with their DRC, LVS and rows (about 2 min, the bank's
-planted fault included). The run on the schematics earlier that day took 37.5 min and 206 min of user CPU,
-and the first cut's run at a 5 ps step 74 min and 462 CPU-minutes. The whole bench, the longest single run,
-starts only after the model and pushing runs have taken their cores. A later CI run of the same day on a fresh clone
-of main, whose reduced netlists were byte-identical, took 40.3 min with the same figures, its whole bench
-19.6 min. CI was not run on a machine with fewer cores. Dividing the CPU total by the cores estimates about 105 min on two cores, close to CI's limit of
-120 min, and more than that on one.
+The runs of the spec stage add up to about 214 minutes: model 59, pushing 76 over its 25 runs (five corners
+and ten mismatch samples at each of tt and ss_cold), tuning 31, whole 16.5, noise 12, startup 9, chain 6 and
+flow 3.4. The planted faults add about 47 minutes, 46 of them for the model bench at five corners under the
+inductor fault (9.0 to 9.6 min a run). That CI run, on a fresh clone with 8 cores, took 62 min from start to
+its last verdict for the whole of ``.ci/run``: the build with drawing, extraction and reduction of the four
+blocks, the tests, the spec stage of the macro's configuration (32.5 min), its planted faults (27.7 min, run
+after the spec stage), and the four drawn blocks' own configurations with their DRC, LVS and rows (about
+2 min). The whole bench, the longest single run, starts only after the model and pushing runs have taken
+their cores. Earlier runs of the same day, before the model and the flow, took 38.1 and 40.3 min for about
+199 minutes of runs.
+
+CI was not run on a machine with fewer cores. The total of about 266 minutes of runs, with the build,
+divided by the cores estimates about 90 min on three cores and about 135 min on two, which is over CI's
+limit of 120 min. Two cores are therefore not enough for this CI. The model bench and its fault take 105 of
+those minutes, and the pushing bench's mismatch runs 60.
+
+Planted faults
+--------------
+
+Each planted fault is a patch under ``tests/faults`` whose first lines say that it is a deliberate test bug.
+signoff applies it to a copy of the project, rebuilds what it names and reruns its row at every corner, and
+the row must fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - bias_startup_wrong_mirror
+     - the start-up injector on the wrong mirror, in the schematic and the layout script
+     - bias_startup
+   * - cal_strict_threshold
+     - a bit kept only above 76 counts
+     - logic_bench
+   * - inductor_coupling_typo
+     - the inductor's coupling typed as 0.06, which the model reads as well
+     - band_coverage, in the model bench
+   * - bank_unit_wrong_bit (the bank's own configuration)
+     - the bit-0 unit wired to bit 1 in the layout
+     - LVS
+
+``varactor_half_count`` is a listed miss and no [[fault]] entry. It halves the varactors in the schematic and
+the layout alike, and was meant as the model bench's fault. Band coverage still held at ss_cold, 30.8 MHz on
+transistors and 22.7 MHz on the model, because calibration moves to a higher code and half the varactors
+still span more than the band (``signoff sim`` of the model bench on a patched copy at ss_cold, 2026-12-20).
+The design tolerates that slip, so the inductor's coupling took its place.
 
 Measurements
 ------------
