@@ -193,8 +193,9 @@ Model against transistors
 
 The worst error is the largest difference between the model's frequency and the transistors' over the
 codes at 0.9 V, in percent. Band margin is the smaller of the two distances by which the picked code's
-frequencies at 0.3 and 1.5 V lie outside the band. Pushing is the worst slope of frequency against supply
-at the pushing code and 0.9 V.
+frequencies at 0.3 and 1.5 V lie outside the band. Pushing is the worse slope of frequency against supply
+between 1.62, 1.80 and 1.98 V at code 0 and 0.9 V, on transistors and on the model in the same run, so it is
+coarser than the pushing row's seven points.
 
 .. include:: tables/model.rst
 
