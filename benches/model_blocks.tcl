@@ -1,6 +1,7 @@
 # block simulations for the real-number model: the tank's blocks without the inductor, each block on its
 # own pair of tank nodes driven in antiphase about the centre tap, so that the fundamental of each
 # block's current gives its large-signal capacitance and loss per side
+source [file join [file dirname [info script]] lib ngspice.tcl]
 
 namespace eval ::raiband::blocks {
     namespace export drive_schedule simulate_blocks block_parameters netlist_parameters write_parameters
@@ -95,7 +96,7 @@ proc ::raiband::blocks::Deck {header netlist vdd schedule supplies other_temp} {
         append deck "vp_$instance sp_$instance tp_$instance 0\nvn_$instance sn_$instance tn_$instance 0\n"
     }
 
-    set saves {ct vm13#branch}
+    set saves {ct}
     foreach instance $instances {
         lappend saves vp_$instance#branch vn_$instance#branch
     }
@@ -136,7 +137,6 @@ proc ::raiband::blocks::Measures {starts window prefix} {
             append text "meas tran ${prefix}c_${instance}_$point integ ic_$instance from=$start to=$stop\n"
         }
         append text "meas tran ${prefix}current_$point avg isum_pair from=$start to=$stop\n"
-        append text "meas tran ${prefix}m13_$point avg i(vm13) from=$start to=$stop\n"
         append text "meas tran ${prefix}ct_$point avg v(ct) from=$start to=$stop\n"
         incr point
     }
@@ -146,22 +146,7 @@ proc ::raiband::blocks::Measures {starts window prefix} {
 # run the deck and read every measure, as a dict keyed by name
 proc ::raiband::blocks::simulate_blocks {folder header netlist vdd schedule supplies other_temp} {
     lassign [Deck $header $netlist $vdd $schedule $supplies $other_temp] deck points
-    set path [file join $folder blocks.sp]
-    set stream [open $path w]
-    puts $stream $deck
-    close $stream
-    set log_path [file join $folder blocks.log]
-    if {[catch {exec ngspice -b $path > $log_path 2> [file join $folder blocks.err]} message]} {
-        error "ngspice failed on the block simulations: $message"
-    }
-    set stream [open $log_path]
-    set log [read $stream]
-    close $stream
-    foreach line [split $log \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small} $line]} {
-            error "ngspice on the block simulations: [string trim $line]"
-        }
-    }
+    set log [::raiband::ngspice::run_deck $folder blocks $deck]
     set found {}
     foreach {-> name value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)\s+from=} $log] {
         if {![string is double -strict $value]} {
@@ -169,7 +154,7 @@ proc ::raiband::blocks::simulate_blocks {folder header netlist vdd schedule supp
         }
         dict set found $name $value
     }
-    set expected [expr {($points + 2 * [llength $supplies] + 2) * ([llength $::raiband::blocks::instances] * 2 + 3)}]
+    set expected [expr {($points + 2 * [llength $supplies] + 2) * ([llength $::raiband::blocks::instances] * 2 + 2)}]
     if {[dict size $found] != $expected} {
         error "the block simulations gave [dict size $found] of $expected measures"
     }
@@ -362,17 +347,7 @@ proc ::raiband::blocks::bias_start {folder header netlist vdd loss} {
     append deck "let share = 0.9 * final\n"
     append deck "meas tran reached when tank=\$&share rise=1\n"
     append deck "let after_ramp = reached - 100n\necho bias_start_s = \$&after_ramp\nrusage time\n.endc\n.end\n"
-    set path [file join $folder bias_start.sp]
-    set stream [open $path w]
-    puts $stream $deck
-    close $stream
-    set log_path [file join $folder bias_start.log]
-    if {[catch {exec ngspice -b $path > $log_path 2> [file join $folder bias_start.err]} message]} {
-        error "ngspice failed on the bias start: $message"
-    }
-    set stream [open $log_path]
-    set log [read $stream]
-    close $stream
+    set log [::raiband::ngspice::run_deck $folder bias_start $deck]
     if {![regexp -line {^bias_start_s = (\S+)$} $log -> seconds] || ![string is double -strict $seconds]} {
         error "the bias start run gave no time"
     }

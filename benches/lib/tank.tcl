@@ -1,5 +1,6 @@
 # transistor runs of raiband_vco for the model and tuning benches, each one ngspice session
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] ngspice.tcl]
 
 namespace eval ::raiband::tank {
     namespace export sweep supplies
@@ -23,22 +24,7 @@ proc ::raiband::tank::Macro {} {
 
 proc ::raiband::tank::Run {folder name deck count} {
     variable step
-    set path [file join $folder $name.sp]
-    set stream [open $path w]
-    puts $stream $deck
-    close $stream
-    set log_path [file join $folder $name.log]
-    if {[catch {exec ngspice -b $path > $log_path 2> [file join $folder $name.err]} message]} {
-        error "ngspice failed on $name: $message"
-    }
-    set stream [open $log_path]
-    set log [read $stream]
-    close $stream
-    foreach line [split $log \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small} $line]} {
-            error "ngspice on $name: [string trim $line]"
-        }
-    }
+    set log [::raiband::ngspice::run_deck $folder $name $deck]
     set found [regexp -all -inline -line {^step_mhz = (\S+)$} $log]
     if {[llength $found] != 2 * $count} {
         error "$name measured [expr {[llength $found] / 2}] of $count steps"
