@@ -229,6 +229,7 @@ Records
 
 Three records are too long for CI and run on the model at the committed tt parameters. ``make
 model-records`` writes them into ``doc/records``, each file headed by the line that says how it was made.
+The results below come from its run of 2026-12-20 on the parameters committed in ee36161.
 
 .. list-table::
    :header-rows: 1
@@ -273,7 +274,8 @@ repeated name, a garbled value, a short tuning table or tune points out of order
 Run time
 --------
 
-The times below were measured on this machine with the example parameters.
+The times below were measured on this machine with the example parameters, in runs of 2026-12-20 while the
+model was written.
 
 .. list-table::
    :header-rows: 1
