@@ -7,7 +7,7 @@ DRAWN := raiband_tank raiband_varactor raiband_bank raiband_bias
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: all netlists layout reduced layout-png symbols test run model-params pushing-compare crossed-corners timestep-compare \
-  fold-sweep clean
+  fold-sweep startup-mismatch pushing-fast-mismatch clean
 .NOTPARALLEL:
 
 all: netlists layout reduced cal-cosim cal-tb model-tb
@@ -85,12 +85,23 @@ build/nom13/reduced/%.spice: build/reduced/%.spice
 # a missed row does not stop the comparison, which is a report
 pushing-compare: all $(CELLS:%=build/nom13/%.spice) $(DRAWN:%=build/nom13/reduced/%.spice)
 	mkdir -p build/pushing
-	-signoff sim signoff/raiband.toml pushing --corner ss_cold,tt,ff_hot --samples 0 \
+	-signoff sim signoff/raiband.toml pushing pushing_fast --corner ss_cold,tt,ff_hot --samples 0 \
 	  --out build/pushing/with_m13 > build/pushing/with_m13.log 2>&1
-	-signoff sim signoff/raiband.toml pushing --corner ss_cold,tt,ff_hot --samples 0 --out build/pushing/without_m13 \
-	  -D netlists=build/nom13 -D reduced=build/nom13/reduced > build/pushing/without_m13.log 2>&1
+	-signoff sim signoff/raiband.toml pushing pushing_fast --corner ss_cold,tt,ff_hot --samples 0 \
+	  --out build/pushing/without_m13 -D netlists=build/nom13 -D reduced=build/nom13/reduced \
+	  > build/pushing/without_m13.log 2>&1
 	@for case in with_m13 without_m13; do echo "$$case:"; grep '^pushing ' build/pushing/$$case.log \
-	  | sed 's/:.*end_to_end_mhz_per_v=/: end to end /; s/, mhz_per_v=/ MHz\/V, worst step /; s/, m13_least_ma=.*//; s/$$/ MHz\/V/'; done
+	  | sed 's/:.*end_to_end_mhz_per_v=/: end to end /; s/, mhz_per_v=/ MHz\/V, worst step /; s/, m13_least_ma=.*//; s/$$/ MHz\/V/'; \
+	  grep '^pushing_fast ' build/pushing/$$case.log \
+	  | sed 's/:.*fast_signed_mhz_per_v=/: done high /; s/, fast_mhz_per_v=[^,]*, done_low_mhz_per_v=/ MHz\/V, done low /; s/, .*//; s/$$/ MHz\/V/'; done
+
+# the start-up and the fast pushing over the fixed mismatch samples at ss_cold; a missed row is reported,
+# not fatal
+startup-mismatch pushing-fast-mismatch: all
+	mkdir -p build/mismatch
+	-signoff sim benches/mismatch.toml $(subst -,_,$(@:%-mismatch=%)) --samples 10 --out build/mismatch/$@ \
+	  > build/mismatch/$@.log 2>&1
+	@grep -E '^(startup|pushing_fast) |^row ' build/mismatch/$@.log
 
 # each block's shortest bench at the crossed corners; failures are reported, not fatal
 CROSSED_BENCHES := tank_gm varactor_ratio bank_weight divider bias_start bias_loop pushing

@@ -27,17 +27,22 @@ inoise xdut.tp xdut.tn dc 0 trrandom(2 50p 0 1.4u 0)
 
 .control
 set num_threads=1
-save xdut.tp xdut.tn
+save xdut.tp xdut.tn v.xdut.xinductor.vtap#branch v.xdut.vm13#branch
 tran 20p 500n 0 20p
 let swing = abs(v(xdut.tp) - v(xdut.tn))
+* the tail's current is what the tank and M13 take from it
+let tail = i(v.xdut.vm13) - i(v.xdut.xinductor.vtap)
 let window = 0
 repeat 250
   let from = window * 2e-9
   let till = from + 2e-9
   meas tran peak max swing from=$&from to=$&till
+  meas tran tail_mean avg tail from=$&from to=$&till
   let till_ns = till * 1e9
+  let tail_ma = 1000 * tail_mean
   echo window_ns = $&till_ns
   echo peak_v = $&peak
+  echo tail_ma = $&tail_ma
   let window = window + 1
 end
 rusage time

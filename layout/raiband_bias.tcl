@@ -345,10 +345,11 @@ set r035 sky130_fd_pr__res_high_po_0p35
 # finger widths follow the row height, and every total is within 0.1% of the schematic's
 set rows {}
 
-# filter capacitors C8 and C3, their resistors underneath
+# filter capacitors C8 and C3, R11 underneath, and C9 from M13's gate to VDD
 lappend rows cap [list \
-    [list cap C8 25 2 2 m13_quiet VSS [list [list R10 $r035 40 50 -10 m13_quiet m13_gate]]] \
+    [list cap C8 25 2 2 m13_quiet VSS {}] \
     [list cap C3 25 2 2 VOFF VSS [list [list R11 $r035 25 40 -10 VOFF voff_source]]] \
+    [list cap C9 22.21 1 1 m13_quiet VDD {}] \
 ]
 
 # vvar cascodes, the switches that bypass the filters, and the vvar_raw capacitor
@@ -356,8 +357,8 @@ lappend rows p [list \
     [list mos M42 $p 25 0.5 28 vvar_raw vvar_casg vvar_cas] \
     [list mos M48 $p 25 0.5 28 vvar_raw vvar_casg vvar_cas] \
     [list mos M43 $p 25 0.5 4 vvar_casg vvar_casg cas_top] \
-    [list mos M52 $plvt 20 0.35 8 VVAR DONE vvar_raw] \
-    [list mos M72 $plvt 20 0.35 4 VVAR done_n VVAR] \
+    [list mos M52 $plvt 20 0.35 2 VVAR DONE vvar_raw] \
+    [list mos M72 $plvt 20 0.35 1 VVAR done_n VVAR] \
     [list mos M55 $plvt 20 0.35 2 VOFF DONE voff_source] \
     [list mos M57a $p 20 0.15 1 PBIAS DONE pbias_source] \
     [list mos M57b $p 20 0.15 1 PBIAS DONE pbias_source] \
@@ -491,7 +492,11 @@ lappend caps [list [list cap C6 25 4 4 VVAR VSS [list \
     [list R7 $r141 18.78 1 73.82 voff_diode voff_source] \
     [list R12 $r141 20.5 1 77.02 cas_top VDD] \
 ]]]
-lappend caps [list [list cap C7 25 4 4 VDD PBIAS [list [list R9 $r035 100 10 2 PBIAS pbias_source]]]]
+# C7 covers R9 and R10, the two filters whose time constants must match
+lappend caps [list [list cap C7 25 2 4 VDD PBIAS [list \
+    [list R9 $r035 100 20 -11 PBIAS pbias_source] \
+    [list R10 $r035 100 40 6.5 m13_quiet m13_gate] \
+]]]
 
 proc item_nets {items} {
     set nets {}

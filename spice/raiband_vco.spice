@@ -6,15 +6,19 @@ xvaractor TP TN VTUNE VVAR VSS raiband_varactor
 xbank TP TN CODE0 CODE1 CODE2 CODE3 VOFF VDD VSS raiband_bank
 xbias VDD VSS PBIAS NBIAS VOFF VVAR VBUF m13_drain DONE raiband_bias
 xdivider VDD VSS TP TN NBIAS VBUF LOP LON FDIV raiband_divider
-xinductor TP TN CT VSS raiband_inductor
+xinductor bus_tp bus_tn bus_ct VSS raiband_inductor
 
 * zero-volt probe of the compensating current, which the benches print
 vm13 CT m13_drain 0
 
-* tank bus, core to inductor: about 150 um of 5 um met4 per side
-cwtp TP VSS 20f
-cwtn TN VSS 20f
-* centre tap to the tail and M13
+* tank bus, core to inductor: 100 um of 25 um met5 per side, 4 squares at the kit's 29 mohm per square,
+* and 2500 um2 at 6.32 aF/um2 with 250 um of edge at 38.85 aF/um; Q stays 9.63 with it
+rbustp TP bus_tp 0.116
+rbustn TN bus_tn 0.116
+cwtp TP VSS 26f
+cwtn TN VSS 26f
+* centre tap to the tail and M13: 100 um of 10 um met5, 10 squares
+rbusct CT bus_ct 0.29
 cwct CT VSS 15f
 
 * bias lines across the core

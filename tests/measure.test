@@ -164,6 +164,31 @@ test step-missing {no frequency} -body {
     corrected_frequency {} 20e-12
 } -returnCodes error -match glob -result {measured must be a positive number*}
 
+# a step of 50 mV that moves the frequency by -0.30 MHz while the run without it drifts by +0.10 MHz
+test fast-known {the step's own change per volt} -body {
+    step_slope {2500.00 2499.70 1.62 1.67} {2500.00 2500.10 1.62 1.62}
+} -match near -result -8.0
+
+test fast-downward {a step down reads the same slope with its sign} -body {
+    step_slope {2500.00 2500.30 1.98 1.93} {2500.00 2499.90 1.98 1.98}
+} -match near -result -8.0
+
+test fast-drift-both {the reference's own supply drift is taken out too} -body {
+    step_slope {10.0 11.0 1.80 1.90} {10.0 10.5 1.80 1.85}
+} -match near -result 10.0
+
+test fast-no-step {a supply that never stepped} -body {
+    step_slope {10.0 11.0 1.80 1.8001} {10.0 10.5 1.80 1.80}
+} -returnCodes error -match glob -result {the supply stepped by *}
+
+test fast-short {a run with a value missing} -body {
+    step_slope {10.0 11.0 1.80} {10.0 10.5 1.80 1.80}
+} -returnCodes error -match glob -result {a run needs four values*}
+
+test fast-garbled {a failed measure} -body {
+    step_slope {10.0 failed 1.80 1.85} {10.0 10.5 1.80 1.80}
+} -returnCodes error -result {not a number: 'failed'}
+
 test values-read {numbers in order} -body {
     values "freq_mhz = 2400.5\nother = 3\n freq_mhz =  2401" freq_mhz
 } -result {2400.5 2401.0}

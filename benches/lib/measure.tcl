@@ -1,6 +1,6 @@
 namespace eval ::raiband::measure {
     namespace export run_log values worst_slope end_slope band_margin rise_time corrected_frequency \
-        white_noise_dbc fm_noise_dbc power_sum_dbc
+        white_noise_dbc fm_noise_dbc power_sum_dbc step_slope
 }
 
 # the log of the deck run that a post script follows
@@ -133,4 +133,26 @@ proc ::raiband::measure::power_sum_dbc {args} {
         set sum [expr {$sum + pow(10, $term / 10.0)}]
     }
     return [expr {10 * log10($sum)}]
+}
+
+# a quantity's change per volt of a supply step, less its change in the same run without the step.
+# Each run is a list: the quantity before and after, the supply before and after.
+proc ::raiband::measure::step_slope {stepped reference} {
+    foreach run [list $stepped $reference] {
+        if {[llength $run] != 4} {
+            error "a run needs four values (before, after, supply before, supply after), got '$run'"
+        }
+        foreach value $run {
+            if {![string is double -strict $value]} {
+                error "not a number: '$value'"
+            }
+        }
+    }
+    lassign $stepped before after supply_before supply_after
+    lassign $reference reference_before reference_after reference_supply_before reference_supply_after
+    set volts [expr {($supply_after - $supply_before) - ($reference_supply_after - $reference_supply_before)}]
+    if {abs($volts) < 1e-3} {
+        error "the supply stepped by [format %.3g $volts] V against the run without the step"
+    }
+    return [expr {(($after - $before) - ($reference_after - $reference_before)) / $volts}]
 }
