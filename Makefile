@@ -7,7 +7,7 @@ DRAWN := raiband_tank raiband_varactor raiband_bank raiband_bias
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: all netlists layout reduced layout-png symbols test run model-params pushing-compare crossed-corners timestep-compare \
-  fold-sweep startup-mismatch pushing-fast-mismatch clean
+  fold-sweep startup-mismatch pushing-fast-mismatch cpu-table clean
 .NOTPARALLEL:
 
 all: netlists layout reduced cal-cosim cal-tb model-tb
@@ -64,6 +64,7 @@ test: all
 	tclsh tests/reduce.test
 	tclsh tests/model.test
 	tclsh tests/datasheet.test
+	tclsh tests/cpu.test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 run: all
@@ -142,6 +143,13 @@ fold-sweep: all
 	-signoff sim signoff/raiband.toml tuning --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -D sweep=full \
 	  --out build/fold/run > build/fold/tuning.log 2>&1
 	@grep -E '^tuning |^row tuning' build/fold/tuning.log
+
+# doc/tables/cpu.rst from the CPU record of a run made with benches/cpu first on PATH, for example
+#   PATH=$PWD/benches/cpu:$PATH RAIBAND_CPU_LOG=/tmp/cpu.log bash .ci/run
+#   make cpu-table CPU_LOG=/tmp/cpu.log LABEL="the CI run of commit abc1234 on 2026-12-21"
+cpu-table:
+	test -n "$(CPU_LOG)" && test -n "$(LABEL)"
+	tclsh benches/cpu_table.tcl $(CPU_LOG) doc/tables/cpu.rst "$(LABEL)"
 
 clean:
 	rm -rf build

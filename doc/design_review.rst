@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 specification, the plan and the locked limits. They reported only faults they could show with a failing case.
 The plan was fixed as below. A second reading of the plan added case S1. A second review, of the first cut,
-added cases Q1 to Q7, and the crossed corners were run as case X1. Each case names the bench or run that now
-covers it.
+added cases Q1 to Q7, and the crossed corners were run as case X1. A third review, of the drawn core and of
+the steps beyond the specification, added cases T1 to T9 from review runs on the extracted core and from
+the netlists and recorded run times. Each case names the bench or run that now covers it, or the later work
+that will.
 
 .. list-table::
    :header-rows: 1
@@ -121,3 +123,64 @@ covers it.
      - low
      - None needed. The bias gives the tank more current when hot.
      - ``make crossed-corners``, recorded in the crossed-corner notes
+   * - T1
+     - With DONE high, a 50 mV supply step in 10 ns moved the frequency -9.2 MHz/V at tt, -18.4 at ff_hot
+       and +12 at ss_cold, against 2.2 to 4.8 MHz/V static. The filters held M13's gate while the tail
+       still moved by its own channel-length modulation, and VVAR picked up 1.2% of the step through the
+       bypass pfets.
+     - high
+     - C9 from M13's gate to VDD gives M13 the tail's fast change, R10 C8 matches R9 C7, and the bypass
+       pfets M52 and M72 are a quarter of their size, so VVAR's fast change is near its DC slope.
+     - the pushing_fast row at every corner, with the step at DONE low and every path printed beside it,
+       its .ac from 1 kHz to 10 MHz, ``make pushing-fast-mismatch`` and ``make pushing-compare``
+   * - T2
+     - A 0.1 V VTUNE step with DONE high gives 91 to 92% of its DC frequency change within 100 ns, and the
+       rest returns through VVAR's filter in about 36 us, a doublet in the tuning gain.
+     - medium
+     - Not changed yet. The tuning gain's dynamics go into the model and the datasheet with the modes.
+     - later work: a tuning-step bench at every corner and the model's own row on it
+   * - T3
+     - The start-up read 194 ns at ss_cold and 180 to 210 ns over the ten fixed mismatch samples there.
+       PBIAS, carried up with the supply by C7, slewed down for about 140 ns before the tail conducted.
+     - high
+     - C7 is half its size with R9 twice as long, the same corner, so PBIAS comes down about 70 ns sooner.
+     - the startup row at every corner, with the bias's start and the tank's growth printed, and
+       ``make startup-mismatch``
+   * - T4
+     - CI took about 265 CPU-minutes, about 135 minutes on a machine with two cores against a limit of 120.
+     - high
+     - See the CPU table in the verification notes.
+     - the CPU table of the verification notes, from a fresh-clone CI run
+   * - T5
+     - The tank bus to the inductor was a capacitance only, where about 150 um of met4 would take Q from 10
+       to about 7. The divider's slave load is 3% longer than its twin so that a symmetric netlist leaves
+       its balanced point.
+     - medium
+     - The bus is 100 um of 25 um met5 per side, 0.116 ohm, a lumped resistor in raiband_vco, which leaves
+       Q at 9.63. The divider's matched loads come with its layout.
+     - the phase_noise row with the bus's resistance in; later work: the drawn divider, the core's spine
+       and the divide_ratio row on them
+   * - T6
+     - Power-down stops FDIV, which the search reads as a slow or dead tank, and a reset or calibration
+       request during power-down times out.
+     - high
+     - There is no power-down yet.
+     - later work: the power-down mode and its logic cases on the model
+   * - T7
+     - A power-down that clamps the start-up node leaves M20 drawing about 1 uA and slows the wake-up to
+       about 370 ns, and the divider's self-biased inverters draw tens of microamperes at mid-rail.
+     - high
+     - There is no power-down yet.
+     - later work: the pd_current and wakeup rows
+   * - T8
+     - At ss_cold code 4 reads 76.07 counts, inside the counter's uncertain zone. The model bench's playback
+       kept the bit (code 4, 57.2 MHz of margin) where the whole circuit cleared it (code 3, 23.95 MHz).
+     - medium
+     - See the row's fix in the model notes.
+     - the band_coverage row at every corner and the calibration-error table
+   * - T9
+     - The whole bench's windows after calibration are fixed in time, so at ss_cold, where DONE rises at
+       2.735 us, the after-window fell on the 0.3 V tuning step.
+     - low
+     - Not changed yet. The rows run at tt, where DONE rises at 2.64 us.
+     - later work: the whole bench's windows following DONE, run once at ss_cold and ff_hot
