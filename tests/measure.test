@@ -180,6 +180,88 @@ test values-nan {not a number} -body {
     values "freq_mhz = nan" freq_mhz
 } -returnCodes error -match glob -result {freq_mhz is not a number*}
 
+# a bank whose count falls by three a code from start at code 0, as tank frequencies in MHz
+proc bank {start} {
+    set frequencies {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend frequencies [expr {($start - 3.0 * $code) * 32.0}]
+    }
+    return $frequencies
+}
+
+test search-clear {no trial near 76: 74.5 at code 8 is cleared, then 4, 6 and 7 kept} -body {
+    search_ends [bank 98.5] 76
+} -result {ends 7 doubtful {}}
+
+test search-kept-side {code 8 at 76.07 counts ends on 7 or 8} -body {
+    set result [search_ends [bank 100.07] 76]
+    list [dict get $result ends] [lmap trial [dict get $result doubtful] {format "%d %.2f" {*}$trial}]
+} -result {{7 8} {{8 76.07}}}
+
+test search-cleared-side {code 8 at 75.5 counts ends on 7 or 8} -body {
+    dict get [search_ends [bank 99.5] 76] ends
+} -result {7 8}
+
+test search-outside {just over one count either side of 76 is certain} -body {
+    list [dict get [search_ends [bank 101.1] 76] ends] [dict get [search_ends [bank 98.9] 76] ends]
+} -result {8 7}
+
+test search-count-scale {2434.27 MHz is 76.07 counts of a 16-cycle window at 32 MHz, over 16} -body {
+    set frequencies [lreplace [bank 98.5] 8 8 2434.27]
+    lmap trial [dict get [search_ends $frequencies 76] doubtful] {format "%d %.2f" {*}$trial}
+} -result {{8 76.07}}
+
+test search-window {half the frequencies in a window twice as long read the same counts} -body {
+    dict get [search_ends [lmap frequency [bank 98.5] {expr {$frequency / 2}}] 76 32] ends
+} -result 7
+
+test search-nested {a doubtful trial on each branch gives three ends} -body {
+    set frequencies [bank 100.07]
+    lset frequencies 7 [expr {76.5 * 32}]
+    lset frequencies 9 [expr {75.5 * 32}]
+    dict get [search_ends $frequencies 76] ends
+} -result {6 7 8 9}
+
+test search-threshold {the threshold is a parameter: at 79, 80.5 counts at code 6 are kept and 77.5 at 7 not} -body {
+    dict get [search_ends [bank 98.5] 79] ends
+} -result 6
+
+test search-short {fifteen frequencies} -body {
+    search_ends [lrange [bank 98.5] 0 end-1] 76
+} -returnCodes error -match glob -result {needs one frequency for each of the 16 codes, got 15}
+
+test search-garbled {a frequency that is no number} -body {
+    search_ends [lreplace [bank 98.5] 3 3 24l0.5] 76
+} -returnCodes error -match glob -result {the frequency of code 3 must be a positive number*}
+
+test search-nan {a failed measure read as nan} -body {
+    search_ends [lreplace [bank 98.5] 15 15 NaN] 76
+} -returnCodes error -match glob -result {the frequency of code 15 must be*}
+
+test search-zero {a dead code} -body {
+    search_ends [lreplace [bank 98.5] 0 0 0] 76
+} -returnCodes error -match glob -result {the frequency of code 0 must be*}
+
+test least-first {the smaller margin first} -body {
+    least_margin {3 23.95 4 57.21}
+} -result 3
+
+test least-last {the smaller margin last} -body {
+    least_margin {3 57.21 4 23.95}
+} -result 4
+
+test least-negative {a negative margin is the worst} -body {
+    least_margin {6 12.0 7 -3.5 8 0.0}
+} -result 7
+
+test least-empty {no codes} -body {
+    least_margin {}
+} -returnCodes error -result {no margins to compare}
+
+test least-garbled {a margin that is no number} -body {
+    least_margin {3 23.95 4 failed}
+} -returnCodes error -match glob -result {the margin of code 4 is not a number*}
+
 set folder [makeDirectory run]
 makeFile "freq_mhz = 2400.5" run.log $folder
 

@@ -1,6 +1,6 @@
 namespace eval ::raiband::measure {
     namespace export run_log values worst_slope end_slope band_margin rise_time corrected_frequency \
-        white_noise_dbc fm_noise_dbc power_sum_dbc
+        white_noise_dbc fm_noise_dbc power_sum_dbc search_ends least_margin
 }
 
 # the log of the deck run that a post script follows
@@ -133,4 +133,65 @@ proc ::raiband::measure::power_sum_dbc {args} {
         set sum [expr {$sum + pow(10, $term / 10.0)}]
     }
     return [expr {10 * log10($sum)}]
+}
+
+# the codes that the bank search can end on, given the tank frequency in MHz of codes 0 to 15. Each
+# trial sets the next bit down and keeps it at a count of threshold or more, the count being the tank
+# frequency over ratio counted for window cycles of the reference. A trial within one count of the
+# threshold is followed both ways, because the counter's phase, its synchronisers and the tank's settling
+# can move the count by one. Returns the codes in order, and each such trial's code and count.
+proc ::raiband::measure::search_ends {frequencies threshold {window 16} {reference_mhz 32.0} {ratio 16}} {
+    if {[llength $frequencies] != 16} {
+        error "needs one frequency for each of the 16 codes, got [llength $frequencies]"
+    }
+    set code 0
+    foreach frequency $frequencies {
+        if {![string is double -strict $frequency] || !($frequency > 0 && $frequency < Inf)} {
+            error "the frequency of code $code must be a positive number, got '$frequency'"
+        }
+        incr code
+    }
+    CheckPositive [list threshold $threshold window $window reference_mhz $reference_mhz ratio $ratio]
+    set counts [lmap frequency $frequencies {expr {$frequency * $window / ($ratio * $reference_mhz)}}]
+
+    set paths {0}
+    set doubtful {}
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        set next {}
+        foreach code $paths {
+            set trial [expr {$code | (1 << $bit)}]
+            set count [lindex $counts $trial]
+            set kept [expr {$count >= $threshold - 1}]
+            set cleared [expr {$count <= $threshold + 1}]
+            if {$kept} {
+                lappend next $trial
+            }
+            if {$cleared} {
+                lappend next $code
+            }
+            if {$kept && $cleared} {
+                lappend doubtful [list $trial $count]
+            }
+        }
+        set paths [lsort -integer -unique $next]
+    }
+    return [dict create ends $paths doubtful $doubtful]
+}
+
+# the code of the smallest margin in a dictionary of code and margin; the lower code on a tie
+proc ::raiband::measure::least_margin {margins} {
+    if {![dict size $margins]} {
+        error "no margins to compare"
+    }
+    set worst ""
+    foreach code [lsort -integer [dict keys $margins]] {
+        set margin [dict get $margins $code]
+        if {![string is double -strict $margin]} {
+            error "the margin of code $code is not a number: '$margin'"
+        }
+        if {$worst eq "" || $margin < [dict get $margins $worst]} {
+            set worst $code
+        }
+    }
+    return $worst
 }
