@@ -23,8 +23,51 @@ set macro [file join $root spice raiband_vco.spice]
 set seed [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne "" ? $env(SIGNOFF_SEED) : 1}]
 set model_bench [file join $root build model raiband_vco_model_tb]
 set stage [expr {[llength $argv] ? [lindex $argv 0] : "whole"}]
-if {$stage ni {whole parameters}} {
-    fail "the stage is whole or parameters, not '$stage'"
+if {$stage ni {whole parameters model}} {
+    fail "the stage is whole, parameters or model, not '$stage'"
+}
+
+# the search's threshold and window, as raiband_cal sets them
+proc rtl_parameter {path name} {
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    if {![regexp "parameter int $name = (\\d+)" $text -> value]} {
+        fail "no parameter $name in $path"
+    }
+    return $value
+}
+set cal_rtl [file join $root rtl raiband_cal.sv]
+set threshold [rtl_parameter $cal_rtl THRESHOLD]
+set window_cycles [rtl_parameter $cal_rtl WINDOW_CYCLES]
+set reference_mhz 32.0
+
+# every code the search can end on, from a table at 0.9 V, with the trials read within one count
+proc search {table label} {
+    global threshold window_cycles reference_mhz
+    if {[catch {search_ends $table $threshold $window_cycles $reference_mhz} result]} {
+        fail "the search on the $label's table: $result"
+    }
+    foreach trial [dict get $result doubtful] {
+        puts [format "%s: trial code %d reads %.2f counts, within one count of %d" $label {*}$trial $threshold]
+    }
+    return [dict get $result ends]
+}
+
+# band margin at each code that the search can end on, printed, and the worst of them
+proc worst_margin {label ends lows highs} {
+    set margins {}
+    foreach code $ends {
+        set low [lindex $lows $code]
+        set high [lindex $highs $code]
+        if {[catch {band_margin $low $high} margin]} {
+            fail "$label at code $code: $margin"
+        }
+        dict set margins $code $margin
+        puts [format "%s can end on code %d: %.2f to %.2f MHz, margin %.2f MHz" $label $code $low $high $margin]
+    }
+    set worst [least_margin $margins]
+    return [list $worst [lindex $lows $worst] [lindex $highs $worst] [dict get $margins $worst]]
 }
 
 # the pushing deck's code, and its supplies at the ends and the middle of the range
@@ -57,6 +100,53 @@ if {$stage eq "parameters"} {
     exit 0
 }
 
+# the model at this corner
+if {[catch {exec $model_bench +mode=bench +params=$parameter_file +vdd=$vdd +temp=$temp \
+        +pushing_code=$pushing_code +seed=$seed} output]} {
+    fail "the model bench failed: $output"
+}
+set stream [open [file join $folder model_bench.log] w]
+puts $stream $output
+close $stream
+if {[catch {
+    set model_table [values $output model_code_mhz]
+    set model_picked [expr {int([lindex [values $output code] 0])}]
+    set settle [lindex [values $output settle_us] 0]
+    set model_lows [values $output model_low_mhz]
+    set model_highs [values $output model_high_mhz]
+    set model_supplies [values $output model_supply_mhz]
+} message]} {
+    fail "the model bench: $message"
+}
+foreach {name list count} [list codes $model_table 16 "low ends" $model_lows 16 "high ends" $model_highs 16 \
+        supplies $model_supplies [llength $supplies]] {
+    if {[llength $list] != $count} {
+        fail "the model bench printed [llength $list] $name, not $count"
+    }
+}
+
+# A tank that never starts leaves the search at the reset code after the activity timeout.
+if {[regexp {tank does not start} $output]} {
+    set model_end_codes [list $model_picked]
+} else {
+    set model_end_codes [search $model_table model]
+    if {$model_picked ni $model_end_codes} {
+        fail "the model's calibration picked code $model_picked, which the search on its table cannot reach ($model_end_codes)"
+    }
+}
+foreach line [split $output \n] {
+    if {[regexp {^(amplitude_v|startup_ns|pn_1mhz_dbc) = } $line]} {
+        puts "model_$line"
+    }
+}
+set model_worst [worst_margin model $model_end_codes $model_lows $model_highs]
+if {$stage eq "model"} {
+    puts "model_code = $model_picked"
+    puts "settle_us = [format %.4f $settle]"
+    puts "model_margin_mhz = [format %.2f [lindex $model_worst 3]]"
+    exit 0
+}
+
 # transistors: every code at 0.9 V. A code change moves the bank's plates and VOFF, and the frequency
 # settles within 1 MHz 40 ns later, so a code gets 45 ns, and the first one 150 ns from the operating point.
 set schedule [list [list 0 0 0.9 150e-9]]
@@ -85,34 +175,23 @@ if {[catch {exec $model_bench +mode=playback +table=$table_file +params=$paramet
 if {![regexp -line {^code = (\d+)$} $playback -> picked]} {
     fail "calibration playback printed no code: $playback"
 }
+set end_codes [search $table transistors]
+if {$picked ni $end_codes} {
+    fail "the playback picked code $picked, which the search on the same table cannot reach ($end_codes)"
+}
 
-# transistors: the picked code at the window's ends, each from its own settling
-if {[catch {::raiband::tank::sweep $folder ends $header $netlist $macro $vdd \
-        [list [list 0 $picked 0.3 150e-9] [list 170e-9 $picked 1.5 80e-9]]} window]} {
-    fail $window
-}
-lassign $window low high
-
-# the model at this corner
-if {[catch {exec $model_bench +mode=bench +params=$parameter_file +vdd=$vdd +temp=$temp \
-        +pushing_code=$pushing_code +seed=$seed} output]} {
-    fail "the model bench failed: $output"
-}
-set stream [open [file join $folder model_bench.log] w]
-puts $stream $output
-close $stream
-if {[catch {
-    set model_table [values $output model_code_mhz]
-    set model_picked [lindex [values $output code] 0]
-    set settle [lindex [values $output settle_us] 0]
-    set model_low [lindex [values $output model_low_mhz] 0]
-    set model_high [lindex [values $output model_high_mhz] 0]
-    set model_supplies [values $output model_supply_mhz]
-} message]} {
-    fail "the model bench: $message"
-}
-if {[llength $model_table] != 16 || [llength $model_supplies] != [llength $supplies]} {
-    fail "the model bench printed [llength $model_table] codes and [llength $model_supplies] supplies"
+# transistors: the window's ends at every code the search can end on, each code in a run of its own from
+# the operating point. A shared run would need 200 ns after a code change that raises the frequency, where
+# the bank read 5.8 MHz low 45 ns after code 8 went to 7 at tt and 1.3 MHz low 105 ns after.
+set lows [lrepeat 16 {}]
+set highs [lrepeat 16 {}]
+foreach code $end_codes {
+    if {[catch {::raiband::tank::sweep $folder ends_$code $header $netlist $macro $vdd \
+            [list [list 0 $code 0.3 150e-9] [list 170e-9 $code 1.5 80e-9]]} window_ends]} {
+        fail $window_ends
+    }
+    lset lows $code [lindex $window_ends 0]
+    lset highs $code [lindex $window_ends 1]
 }
 
 set error 0.0
@@ -125,17 +204,13 @@ for {set code 0} {$code < 16} {incr code} {
 foreach supply $supplies transistor $pushed model $model_supplies {
     puts [format "supply %.2f V at code %d: transistors %.2f MHz, model %.2f MHz" $supply $pushing_code $transistor $model]
 }
-foreach line [split $output \n] {
-    if {[regexp {^(amplitude_v|startup_ns|pn_1mhz_dbc) = } $line]} {
-        puts "model_$line"
-    }
-}
+lassign [worst_margin transistors $end_codes $lows $highs] - low high margin
 puts "code = $picked"
-puts "model_code = [expr {int($model_picked)}]"
+puts "model_code = $model_picked"
 puts "low_mhz = [format %.2f $low]"
 puts "high_mhz = [format %.2f $high]"
-puts "margin_mhz = [format %.2f [band_margin $low $high]]"
-puts "model_margin_mhz = [format %.2f [band_margin $model_low $model_high]]"
+puts "margin_mhz = [format %.2f $margin]"
+puts "model_margin_mhz = [format %.2f [lindex $model_worst 3]]"
 puts "pushing_mhz_per_v = [format %.3f [worst_slope $supplies $pushed]]"
 puts "model_pushing_mhz_per_v = [format %.3f [worst_slope $supplies $model_supplies]]"
 puts "settle_us = [format %.4f $settle]"

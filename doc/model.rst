@@ -181,9 +181,9 @@ a fatal error. ``make -f mk/model.mk model-tb`` builds it with Verilator into ``
      - Prints
    * - bench
      - ``model_code_mhz`` for codes 0 to 15 at 0.9 V, then ``code`` and ``settle_us`` of a calibration from
-       reset, then at the picked code ``model_low_mhz`` and ``model_high_mhz`` (VTUNE at 0.3 and 1.5 V),
-       ``amplitude_v``, ``startup_ns`` and ``pn_1mhz_dbc`` at 0.9 V, and ``model_supply_mhz`` at the pushing
-       code and 0.9 V for 1.62, 1.80 and 1.98 V, the transistor bench's three supplies
+       reset, ``model_low_mhz`` and ``model_high_mhz`` for codes 0 to 15 (VTUNE at 0.3 and 1.5 V), at the
+       picked code ``amplitude_v``, ``startup_ns`` and ``pn_1mhz_dbc`` at 0.9 V, and ``model_supply_mhz`` at
+       the pushing code and 0.9 V for 1.62, 1.80 and 1.98 V, the transistor bench's three supplies
    * - playback
      - ``code`` and ``settle_us`` of a calibration from reset with FDIV made from a table of sixteen
        frequencies (``+table=FILE``, MHz, codes 0 to 15) in place of the model's, starting 200 ns after
@@ -205,6 +205,59 @@ Tables go to the file named by ``+table=FILE``, or to the standard output. ``mak
 model-tables`` writes the curve, pushing and temperature tables under ``build/model/NAME/``, where NAME is
 the parameter file's, for ``MODEL_PARAMS`` (``model/raiband_vco_tt.params`` by default) at ``MODEL_VDD``
 and ``MODEL_TEMP`` when they are given.
+
+Signoff benches
+---------------
+
+``benches/model.tcl`` serves two command benches of ``signoff/raiband.toml``, model and model_blocks, and
+its argument names the stage at which it stops. Every stage first runs the block simulations and the
+bias's start at the corner and writes the model's parameters into its run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Bench
+     - Runs after the block simulations
+     - Rows
+   * - parameters
+     - model, with ``-D stage=parameters``
+     - nothing; ``make model-params`` copies the tt file to ``model/raiband_vco_tt.params``
+     - none
+   * - model
+     - model_blocks
+     - the model bench on those parameters
+     - model_coverage, at tt
+   * - whole
+     - model
+     - the model bench, then raiband_vco on transistors at every code at 0.9 V, at code 0 at 1.62, 1.80 and
+       1.98 V, the transistors' table played back through raiband_cal, and the window's ends on transistors
+     - band_coverage, calibration_model, model_agreement
+
+A trial bit is kept at a count of 76 or more. The count is the tank frequency over 16, counted over 16 cycles
+of the 32 MHz reference, so one count is worth 32 MHz at the tank. The count that the logic reads can differ
+by one from the table's steady frequency, through the window's phase against FDIV, the synchronisers at both
+ends of the window and the tank's settling in the one reference cycle after a code change. The bench therefore
+walks the search from the MSB on the table at 0.9 V, follows both outcomes of every trial whose count lies
+within one count of the threshold, and collects every code on which the search can end. The threshold and the
+window length are read from raiband_cal's parameters. The transistors' window ends are then simulated at each
+of those codes, each code in a run of its own with VTUNE at 0.3 V for 150 ns from the operating point and then
+at 1.5 V for 80 ns. The codes do not share a run, because the bank settles slowly after a code change that
+raises the frequency (see "Band coverage at a count on the threshold" in the notes). Each code is printed with
+its frequencies at 0.3 and 1.5 V and its band margin, and ``margin_mhz`` is the worst of them. The playback's
+own pick is printed as ``code``. A pick outside the walked codes stops the bench, because the walk and the
+logic then disagree.
+
+The model's codes come from the model's own table at 0.9 V in the same way, and ``model_margin_mhz`` is the
+worst band margin over them. When the model's tank does not start, its calibration ends on the reset code
+after the activity timeout, and that code alone is taken.
+
+model_coverage judges ``model_margin_mhz`` of the model stage, which is the model's band coverage from the
+block simulations and the inductor model alone, in about a third of the time of the whole stage. It runs at tt
+only. It is there for the planted fault ``tests/faults/inductor_coupling_typo.patch``, which types the
+inductor's coupling as 0.06, so the differential inductance falls from 4.0 to 2.65 nH. The model reads the
+inductor from the same netlist, so the fault's rerun of this row takes the place of a rerun of the whole stage
+at five corners. band_coverage still holds the transistors to the band at every corner.
 
 Logic bench
 -----------
@@ -268,8 +321,10 @@ Tests
 a single fixed capacitance with no loss against 1 / (2 pi sqrt(L C / 2)), the series-loss factor, the supply
 and temperature slopes, a bit's weight, interpolation in VTUNE and in amplitude, the amplitude and its clamp
 at 2 common_mode_v, the start-up delay, the phase noise, FDIV at f / 16, a tank that never starts, the order
-of the codes and the sign of the tuning on the example, and parameter files with a missing, unknown or
-repeated name, a garbled value, a short tuning table or tune points out of order.
+of the codes and the sign of the tuning on the example, the bench mode's window ends at every code against
+the curve table, and parameter files with a missing, unknown or repeated name, a garbled value, a short
+tuning table or tune points out of order. The walk of the search and the choice of the worst margin are
+tested in ``tests/measure.test``.
 
 Run time
 --------

@@ -132,7 +132,7 @@ the row must fail.
      - logic_bench
    * - inductor_coupling_typo
      - the inductor's coupling typed as 0.06, which the model reads as well
-     - band_coverage, in the model bench
+     - model_coverage, in the model_blocks bench at tt
    * - bank_unit_wrong_bit (the bank's own configuration)
      - the bit-0 unit wired to bit 1 in the layout
      - LVS
@@ -141,7 +141,8 @@ the row must fail.
 the layout alike, and was meant as the model bench's fault. Band coverage still held at ss_cold, 30.8 MHz on
 transistors and 22.7 MHz on the model, because calibration moves to a higher code and half the varactors
 still span more than the band (``signoff sim`` of the model bench on a patched copy at ss_cold, 2026-12-20).
-The design tolerates that slip, so the inductor's coupling took its place.
+The design tolerates that slip, so the inductor's coupling took its place. Its fault reruns model_coverage,
+the model's own band margin from the block simulations at tt, and not the whole model bench.
 
 Measurements
 ------------
@@ -155,7 +156,10 @@ by ``tests/measure.test`` with known answers, both orders of unequal values and 
   end-to-end slope.
 - Start-up time is counted from the end of the supply ramp to the end of the first 2 ns window whose peak
   differential swing reaches 90% of the mean of the last three windows.
-- Band margin is the smaller of 2400 MHz less f(0.3 V) and f(1.5 V) less 2484 MHz at the picked code.
+- Band margin is the smaller of 2400 MHz less f(0.3 V) and f(1.5 V) less 2484 MHz at a code. band_coverage
+  takes the worst of the codes on which the search can end, found by walking it from the MSB on the table
+  at 0.9 V with both outcomes of every trial within one count of the threshold ("Real-number model"
+  describes it).
 - Calibration time is counted from the start of the supply ramp to done. The whole bench also prints the
   voltage across each filter resistor, averaged over the 10 ns before done, and the frequency just before
   done and 300 ns after it.

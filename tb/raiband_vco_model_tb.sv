@@ -182,10 +182,11 @@ module raiband_vco_model_tb;
     $display("code = %0d", picked);
     $display("settle_us = %.4f", settle_us);
 
+    // the window's ends at every code, since a count at the threshold can end the search on more than one
     codes_at(LOW_TUNE_V, vdd);
-    $display("model_low_mhz = %.4f", code_mhz[picked]);
+    for (int k = 0; k < 16; k++) $display("model_low_mhz = %.4f", code_mhz[k]);
     codes_at(HIGH_TUNE_V, vdd);
-    $display("model_high_mhz = %.4f", code_mhz[picked]);
+    for (int k = 0; k < 16; k++) $display("model_high_mhz = %.4f", code_mhz[k]);
 
     // the model's own outputs, at the picked code and 0.9 V
     // a tank that never starts has no amplitude, start-up or noise to print, and its calibration has

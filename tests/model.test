@@ -240,15 +240,25 @@ test dead-tank-bench {a tank that never starts ends calibration on the reset cod
 
 test example-bench {the example calibrates inside 3 us and prints every figure} -body {
     set output [run $example +mode=bench]
-    set codes [regexp -all -inline -line {^model_code_mhz = (\S+)$} $output]
     set figures {}
-    foreach name {code settle_us model_low_mhz model_high_mhz amplitude_v startup_ns pn_1mhz_dbc} {
+    foreach name {code settle_us amplitude_v startup_ns pn_1mhz_dbc} {
         lappend figures [string is double -strict [figure $output $name]]
     }
-    set supplies [regexp -all -inline -line {^model_supply_mhz = (\S+)$} $output]
-    list [expr {[llength $codes] / 2}] [expr {[llength $supplies] / 2}] [expr {[figure $output settle_us] < 3.0}] \
-        {*}$figures
-} -result {16 3 1 1 1 1 1 1 1 1}
+    set counts {}
+    foreach name {model_code_mhz model_low_mhz model_high_mhz model_supply_mhz} {
+        lappend counts [regexp -all -line "^$name = \\S+\$" $output]
+    }
+    list {*}$counts [expr {[figure $output settle_us] < 3.0}] {*}$figures
+} -result {16 16 16 3 1 1 1 1 1 1}
+
+test example-ends {the bench's window ends at every code are the curve's 0.3 and 1.5 V rows} -body {
+    set output [run $example +mode=bench]
+    set table [file join $folder example_ends.txt]
+    run $example +mode=curve +table=$table
+    set low [lmap {- value} [regexp -all -inline -line {^model_low_mhz = (\S+)$} $output] {set value}]
+    set high [lmap {- value} [regexp -all -inline -line {^model_high_mhz = (\S+)$} $output] {set value}]
+    list [near [table_row $table 0.30] $low] [near [table_row $table 1.50] $high]
+} -result {1 1}
 
 # parameter files that must fail
 
