@@ -181,21 +181,22 @@ alone.
 Calibration error
 -----------------
 
-The table gives the frequency at 0.9 V less the band's centre of 2442 MHz, at the reset code and at the
-code that calibration picks. The transistor columns come from the model bench's table of every code on the
-extracted core and the code that raiband_cal picks from it. The model columns come from the model's own
-table and the code that raiband_cal picks on the model.
+The table gives the frequency at 0.9 V less the band's centre of 2442 MHz, at the reset code and after
+calibration. A trial whose count lies within one count of the threshold can go either way, so calibration
+can end on more than one code. The error after calibration is the largest over those codes, which are
+listed in parentheses where there are several. The transistor columns come from the model bench's table of
+every code on the extracted core, and the model columns from the model's own table.
 
 .. include:: tables/frequency_error.rst
 
 Model against transistors
 -------------------------
 
-The worst error is the largest difference between the model's frequency and the transistors' over the
-codes at 0.9 V, in percent. Band margin is the smaller of the two distances by which the picked code's
-frequencies at 0.3 and 1.5 V lie outside the band. Pushing is the worse slope of frequency against supply
-between 1.62, 1.80 and 1.98 V at code 0 and 0.9 V, on transistors and on the model in the same run, so it is
-coarser than the pushing row's seven points.
+The worst error is the largest difference between the model's frequency and the transistors' over the codes at
+0.9 V, in percent. The codes are those on which calibration can end. Band margin is the smaller of the two
+distances by which a code's frequencies at 0.3 and 1.5 V lie outside the band, at the worst of those codes.
+Pushing is the worse slope of frequency against supply between 1.62, 1.80 and 1.98 V at code 0 and 0.9 V, on
+transistors and on the model in the same run, so it is coarser than the pushing row's seven points.
 
 .. include:: tables/model.rst
 

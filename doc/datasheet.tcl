@@ -132,7 +132,7 @@ proc ::datasheet::source_of {config main figure} {
     }
     switch -glob -- $figure {
         model.error_pct {return "model against extracted core"}
-        model.settle_us - model.model_* {return model}
+        model.settle_us - model.model_* - model_blocks.* {return model}
         logic.* {return RTL}
         flow.* {return "routed netlist"}
         whole.* {return "extracted core, divider schematic, RTL logic"}
@@ -248,7 +248,51 @@ proc ::datasheet::read_model_log {path} {
     }
     dict set model transistor_table $transistors
     dict set model model_table $modelled
+
+    # the codes that the search can end on
+    set ends {transistors {} model {}}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*\w+ can end on } $line]} {
+            continue
+        }
+        if {![regexp {^(transistors|model) can end on code (\d+): (\S+) to (\S+) MHz, margin (\S+) MHz\s*$} $line \
+                -> side code low high margin]
+                || [scan $code %d code] != 1 || $code > 15
+                || ![string is double -strict $low] || ![string is double -strict $high]
+                || ![string is double -strict $margin]} {
+            error "$path: cannot read '[string trim $line]'"
+        }
+        if {$code in [dict get $ends $side]} {
+            error "$path: $side end code $code is printed twice"
+        }
+        dict lappend ends $side $code
+    }
+    dict for {side codes} $ends {
+        if {![llength $codes]} {
+            error "$path: no line '$side can end on code N: F to F MHz, margin M MHz'"
+        }
+    }
+    dict set model transistor_ends [dict get $ends transistors]
+    dict set model model_ends [dict get $ends model]
     return $model
+}
+
+# the code, of those the search can end on, whose frequency lies farthest from the centre; the lower
+# code on a tie
+proc ::datasheet::worst_error {table codes} {
+    variable centre
+    if {![llength $codes]} {
+        error "no codes to compare"
+    }
+    set worst ""
+    foreach code [lsort -integer $codes] {
+        set distance [expr {abs([dict get $table $code] - $centre)}]
+        if {$worst eq "" || $distance > $largest} {
+            set worst $code
+            set largest $distance
+        }
+    }
+    return $worst
 }
 
 # numbers as the run printed them
@@ -488,14 +532,30 @@ proc ::datasheet::conditions_rst {run} {
         "Rows and their conditions" {Row Condition Corners "Bench and figure"} $rows]"
 }
 
-proc ::datasheet::error_cell {frequency code} {
+proc ::datasheet::error_cell {frequency {code ""} {ends ""}} {
     variable centre
     set digits [expr {[regexp {\.(\d+)$} $frequency -> places] ? [string length $places] : 0}]
     set text "[signed [expr {$frequency - $centre}] $digits] MHz"
     if {$code ne ""} {
         append text " at code $code"
     }
+    if {[llength $ends] > 1} {
+        append text " ([codes_text $ends])"
+    }
     return $text
+}
+
+proc ::datasheet::codes_text {codes} {
+    if {[llength $codes] < 2} {
+        return [join $codes]
+    }
+    return "[join [lrange $codes 0 end-1] {, }] or [lindex $codes end]"
+}
+
+# the error after calibration at the worst of the codes that the search can end on
+proc ::datasheet::calibrated_cell {table ends} {
+    set code [worst_error $table $ends]
+    return [error_cell [dict get $table $code] $code $ends]
 }
 
 proc ::datasheet::frequency_error_rst {runs label} {
@@ -506,17 +566,15 @@ proc ::datasheet::frequency_error_rst {runs label} {
             lappend rows [list $corner "not measured" "" "" ""]
             continue
         }
-        set code [dict get $model code]
-        set model_code [dict get $model model_code]
         lappend rows [list $corner \
-            [error_cell [dict get $model transistor_table $reset_code] ""] \
-            [error_cell [dict get $model transistor_table $code] $code] \
-            [error_cell [dict get $model model_table $reset_code] ""] \
-            [error_cell [dict get $model model_table $model_code] $model_code]]
+            [error_cell [dict get $model transistor_table $reset_code]] \
+            [calibrated_cell [dict get $model transistor_table] [dict get $model transistor_ends]] \
+            [error_cell [dict get $model model_table $reset_code]] \
+            [calibrated_cell [dict get $model model_table] [dict get $model model_ends]]]
     }
     return ".. [stamp $label]\n\n[list_table "Frequency at 0.9 V less 2442 MHz, $label" \
-        [list Corner "Transistors, reset code $reset_code" "Transistors, picked code" \
-            "Model, reset code $reset_code" "Model, picked code"] $rows]"
+        [list Corner "Transistors, reset code $reset_code" "Transistors, after calibration" \
+            "Model, reset code $reset_code" "Model, after calibration"] $rows]"
 }
 
 proc ::datasheet::model_rst {runs label} {
@@ -526,15 +584,16 @@ proc ::datasheet::model_rst {runs label} {
             lappend rows [list $corner "not measured" "" "" "" "" "" ""]
             continue
         }
-        set row [list $corner [with_unit [tidy [dict get $model error_pct]] %]]
-        foreach {name unit} {code "" model_code "" margin_mhz MHz model_margin_mhz MHz
-                pushing_mhz_per_v MHz/V model_pushing_mhz_per_v MHz/V} {
+        set row [list $corner [with_unit [tidy [dict get $model error_pct]] %] \
+            [codes_text [dict get $model transistor_ends]] [codes_text [dict get $model model_ends]]]
+        foreach {name unit} {margin_mhz MHz model_margin_mhz MHz pushing_mhz_per_v MHz/V
+                model_pushing_mhz_per_v MHz/V} {
             lappend row [with_unit [tidy [dict get $model $name]] $unit]
         }
         lappend rows $row
     }
     return ".. [stamp $label]\n\n[list_table "Model against transistors, $label" \
-        {Corner "Worst error" "Code, transistors" "Code, model" "Band margin, transistors"
+        {Corner "Worst error" "Codes, transistors" "Codes, model" "Band margin, transistors"
             "Band margin, model" "Pushing, transistors" "Pushing, model"} $rows]"
 }
 

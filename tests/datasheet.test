@@ -78,10 +78,10 @@ test not-measured {a row the run did not measure at one corner} -body {
 } -result {- - missed {extracted core, divider schematic}}
 
 test sources {the source of each kind of row} -body {
-    lmap row {calibration_model model_agreement calibration logic_bench flow_routing} {
+    lmap row {calibration_model model_coverage model_agreement calibration logic_bench flow_routing} {
         lindex [line $groups $row tt] 3
     }
-} -result {model {model against extracted core} {extracted core, divider schematic, RTL logic} RTL {routed netlist}}
+} -result {model model {model against extracted core} {extracted core, divider schematic, RTL logic} RTL {routed netlist}}
 
 test block-row {a drawn block's own row from its own folder} -body {
     line $groups pair_gm ss_cold
@@ -96,10 +96,10 @@ test readme-row {the README's line of a row with corners not measured} -body {
 
 set runs [::datasheet::model_runs $run]
 
-test picked-codes {both picked codes at ss_cold} -body {
+test picked-codes {both picked codes and the codes the search can end on at ss_cold} -body {
     set model [dict get $runs ss_cold]
-    list [dict get $model code] [dict get $model model_code]
-} -result {4 5}
+    lmap name {code model_code transistor_ends model_ends} {dict get $model $name}
+} -result {5 5 {4 5 6} {4 5 6}}
 
 test model-unmeasured {a corner where the model bench gave no value} -body {
     dict get $runs ff_hot
@@ -110,13 +110,29 @@ test frequency-error {the error before and after calibration at tt} -body {
     set lines [split $text \n]
     set at [lsearch -exact $lines {   * - tt}]
     lrange $lines [expr {$at + 1}] [expr {$at + 4}]
-} -result {{     - -8.68 MHz} {     - -36.25 MHz at code 9} {     - -4.48 MHz} {     - -32.13 MHz at code 9}}
+} -result {{     - -8.68 MHz} {     - -36.25 MHz at code 9 (7, 8 or 9)} {     - -4.48 MHz} {     - -32.13 MHz at code 9 (7, 8 or 9)}}
+
+test frequency-error-worse {at ss_cold the worse end code 4, not the playback's code 5} -body {
+    set text [::datasheet::frequency_error_rst $runs "test run"]
+    set lines [split $text \n]
+    set at [lsearch -exact $lines {   * - ss_cold}]
+    list [lindex $lines [expr {$at + 2}]] [lindex $lines [expr {$at + 4}]]
+} -result {{     - +42.70 MHz at code 4 (4, 5 or 6)} {     - +46.12 MHz at code 4 (4, 5 or 6)}}
+
+test worst-error-order {the farther frequency from 2442 MHz, first or last, above or below} -body {
+    list [::datasheet::worst_error {3 2490.0 4 2400.0} {3 4}] [::datasheet::worst_error {3 2480.0 4 2400.0} {3 4}] \
+        [::datasheet::worst_error {3 2480.0 4 2400.0 5 2300.0} {3 4}]
+} -result {3 4 4}
+
+test worst-error-single {one code} -body {
+    ::datasheet::worst_error {7 2464.0} 7
+} -result 7
 
 test model-table {the model against the transistors at tt} -body {
     set lines [split [::datasheet::model_rst $runs "test run"] \n]
     set at [lsearch -exact $lines {   * - tt}]
     lmap cell [lrange $lines [expr {$at + 1}] [expr {$at + 7}]] {string range $cell 7 end}
-} -result {{0.42 %} 9 9 {104.79 MHz} {101.3 MHz} {2.29 MHz/V} {1.58 MHz/V}}
+} -result {{0.42 %} {7, 8 or 9} {7, 8 or 9} {104.79 MHz} {101.3 MHz} {2.29 MHz/V} {1.58 MHz/V}}
 
 # the whole generator
 
@@ -171,6 +187,29 @@ test missing-line {a figure missing from the model bench} -setup {
 } -body {
     generate $folder
 } -returnCodes error -match glob -result {*no line 'model_code = number'*}
+
+test garbled-end {a line of the codes the search can end on that cannot be read} -setup {
+    set folder [fresh]
+    spoil [file join $folder spec model ss_cold command.log] "transistors can end on code 5: 2313.12" \
+        "transistors can end on code 5: 2313,12"
+} -body {
+    generate $folder
+} -returnCodes error -match glob -result {*cannot read 'transistors can end on code 5: 2313,12*}
+
+test missing-ends {a model bench log without the model's end codes} -setup {
+    set folder [fresh]
+    set path [file join $folder spec model tt command.log]
+    ::datasheet::write_text $path [regsub -all -line {^model can end on .*$} [::datasheet::read_text $path] ""]
+} -body {
+    generate $folder
+} -returnCodes error -match glob -result {*no line 'model can end on code N:*}
+
+test repeated-end {an end code printed twice} -setup {
+    set folder [fresh]
+    spoil [file join $folder spec model tt command.log] "transistors can end on code 8:" "transistors can end on code 7:"
+} -body {
+    generate $folder
+} -returnCodes error -match glob -result {*transistors end code 7 is printed twice*}
 
 test no-markers {a README without the markers} -setup {
     set folder [fresh]
