@@ -125,7 +125,7 @@ foreach {name list count} [list codes $model_table 16 "low ends" $model_lows 16 
     }
 }
 
-# A tank that never starts leaves the search at the reset code after the activity timeout.
+# a tank that never starts leaves the search at the reset code after the activity timeout
 if {[regexp {tank does not start} $output]} {
     set model_end_codes [list $model_picked]
 } else {
