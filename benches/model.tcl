@@ -60,6 +60,10 @@ proc worst_margin {label ends lows highs} {
     foreach code $ends {
         set low [lindex $lows $code]
         set high [lindex $highs $code]
+        if {$low eq "" && $code > [lindex $ends 0] && $code < [lindex $ends end]} {
+            puts [format "%s can end on code %d, between the end codes" $label $code]
+            continue
+        }
         if {[catch {band_margin $low $high} margin]} {
             fail "$label at code $code: $margin"
         }
@@ -180,12 +184,15 @@ if {$picked ni $end_codes} {
     fail "the playback picked code $picked, which the search on the same table cannot reach ($end_codes)"
 }
 
-# transistors: the window's ends at every code the search can end on, each code in a run of its own from
-# the operating point. A shared run would need 200 ns after a code change that raises the frequency, where
-# the bank read 5.8 MHz low 45 ns after code 8 went to 7 at tt and 1.3 MHz low 105 ns after.
+# transistors: the window's ends at the lowest and the highest code the search can end on, each code in a
+# run of its own from the operating point. A shared run would need 200 ns after a code change that raises
+# the frequency, where the bank read 5.8 MHz low 45 ns after code 8 went to 7 at tt and 1.3 MHz low 105 ns
+# after. The frequencies fall as the code rises, so the margin below the band rises with the code and the
+# margin above it falls, and a code between two others never has the least margin.
 set lows [lrepeat 16 {}]
 set highs [lrepeat 16 {}]
-foreach code $end_codes {
+set outer_codes [lsort -integer -unique [list [lindex $end_codes 0] [lindex $end_codes end]]]
+foreach code $outer_codes {
     if {[catch {::raiband::tank::sweep $folder ends_$code $header $netlist $macro $vdd \
             [list [list 0 $code 0.3 150e-9] [list 170e-9 $code 1.5 80e-9]]} window_ends]} {
         fail $window_ends

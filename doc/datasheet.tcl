@@ -255,7 +255,13 @@ proc ::datasheet::read_model_log {path} {
         if {![regexp {^\s*\w+ can end on } $line]} {
             continue
         }
-        if {![regexp {^(transistors|model) can end on code (\d+): (\S+) to (\S+) MHz, margin (\S+) MHz\s*$} $line \
+        # a code between two others has its window's ends left out of the run, as it never binds
+        if {[regexp {^(transistors|model) can end on code (\d+), between the end codes\s*$} $line -> side code]
+                && [scan $code %d code] == 1 && $code <= 15} {
+            set low 0.0
+            set high 0.0
+            set margin 0.0
+        } elseif {![regexp {^(transistors|model) can end on code (\d+): (\S+) to (\S+) MHz, margin (\S+) MHz\s*$} $line \
                 -> side code low high margin]
                 || [scan $code %d code] != 1 || $code > 15
                 || ![string is double -strict $low] || ![string is double -strict $high]

@@ -190,11 +190,19 @@ test missing-line {a figure missing from the model bench} -setup {
 
 test garbled-end {a line of the codes the search can end on that cannot be read} -setup {
     set folder [fresh]
-    spoil [file join $folder spec model ss_cold command.log] "transistors can end on code 5: 2313.12" \
-        "transistors can end on code 5: 2313,12"
+    spoil [file join $folder spec model ss_cold command.log] "transistors can end on code 4: 2342.79" \
+        "transistors can end on code 4: 2342,79"
 } -body {
     generate $folder
-} -returnCodes error -match glob -result {*cannot read 'transistors can end on code 5: 2313,12*}
+} -returnCodes error -match glob -result {*cannot read 'transistors can end on code 4: 2342,79*}
+
+test garbled-between {a middle code's line that cannot be read} -setup {
+    set folder [fresh]
+    spoil [file join $folder spec model ss_cold command.log] "code 5, between the end codes" \
+        "code 5, between the ends"
+} -body {
+    generate $folder
+} -returnCodes error -match glob -result {*cannot read 'transistors can end on code 5, between the ends*}
 
 test missing-ends {a model bench log without the model's end codes} -setup {
     set folder [fresh]
