@@ -308,9 +308,12 @@ proc ::raiband::blocks::netlist_parameters {inductor_path vco_path} {
     if {![regexp -line {^cwtp TP VSS (\S+)$} $text -> wire]} {
         error "no tank bus capacitance cwtp in $vco_path"
     }
+    if {![regexp -line {^rbustp TP bus_tp (\S+)$} $text -> bus]} {
+        error "no tank bus resistance rbustp in $vco_path"
+    }
     dict with values {
-        return [dict create inductance_h [expr {2 * $half * (1 + $coupling)}] series_ohm [expr {2 * $loss}] \
-            wire_f [Number $wire] shunt_f $shunt]
+        return [dict create inductance_h [expr {2 * $half * (1 + $coupling)}] \
+            series_ohm [expr {2 * ($loss + [Number $bus])}] wire_f [Number $wire] shunt_f $shunt]
     }
 }
 

@@ -35,7 +35,9 @@ M13's gate and VOFF, so that the bias adds little phase noise.
    raiband_cal: clk_ref, rst_n, fdiv <-- FDIV    code[3:0] --> CODE0 to CODE3, done --> DONE
 
 The inductor (4.0 nH differential with a Q of 10) is not drawn. Every bench simulates it as a SPICE
-model outside the drawn core, which contains the tank, varactor, bank and bias blocks.
+model outside the drawn core, which contains the tank, varactor, bank and bias blocks. The tank bus from the
+core to the inductor's ports is planned as 100 um of 25 um met5 on each side. raiband_vco gives it as 0.116
+ohm and 26 fF on each side, which leaves the tank's Q at 9.63.
 
 .. image:: raiband_core.png
 
@@ -150,6 +152,9 @@ reference cycles, and with reset released at the end of a 100 ns supply ramp cal
 2.64 us after the ramp started. done then rises and the counter's clock is gated off. The code holds until
 the next reset, and a new calibration is started by taking rst_n low again.
 
+If FDIV does not toggle within 128 reference cycles of reset, the search is skipped, the code stays at
+4'b1000 and done rises.
+
 Tuning
 ~~~~~~
 
@@ -159,8 +164,15 @@ which then returns through VVAR's filter with a time constant of tens of microse
 drifts after such a step. This drift has not been simulated, because the whole-circuit bench takes DONE
 low again before its VTUNE steps.
 
-If FDIV does not toggle within 128 reference cycles of reset, the search is skipped, the code stays at
-4'b1000 and done rises.
+Supply steps
+~~~~~~~~~~~~
+
+With DONE high the filtered nodes answer a fast supply change through the capacitances around them, not
+through the bias loop. C7 holds the tail's gate to VDD, so above the filter's corner the tail moves only by
+its own channel-length modulation, and C9 puts on M13's gate the share of the step that moves M13 by about
+as much. The pushing_fast row gives the frequency's change per volt 100 ns after a 50 mV step with DONE
+high. With DONE low, during calibration, VVAR's regulator settles slowly after a supply step, and the same
+step reads several times more, as "Supply pushing with and without M13" shows.
 
 Performance
 -----------

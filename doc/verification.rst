@@ -154,8 +154,19 @@ by ``tests/measure.test`` with known answers, both orders of unequal values and 
   the varactors' share of the tank, and with it every path from the supply to the frequency, is largest.
   The end-to-end slope is printed beside it and gates nothing, because a curved response can have a flat
   end-to-end slope.
+- Fast pushing is the frequency's change per volt of a 50 mV supply step in 10 ns toward 1.8 V (up at
+  1.62 V, down at 1.8 and 1.98 V), read over 200 cycles before the step and 200 cycles from 100 ns after
+  it, less the same change in the same run without the step, so that the filters' slow settling after
+  DONE cancels. The supply is read at the macro for each window. The bench runs the step with DONE raised
+  once the tank has settled, which gates, and again with DONE low, which is printed beside it, each with
+  the change per volt of VVAR, VOFF, the tank current and M13's current. An .ac of the same paths against
+  the supply with DONE high, from 1 kHz to 10 MHz, is printed first.
 - Start-up time is counted from the end of the supply ramp to the end of the first 2 ns window whose peak
-  differential swing reaches 90% of the mean of the last three windows.
+  differential swing reaches 90% of the mean of the last three windows. The bias's own start is counted
+  the same way on the tail's current averaged in each window, and the tank's growth is the difference.
+  The growth is often a few nanoseconds below zero: M13's gate charges last, so while the tail's current
+  arrives the tank takes all of it, more than its final share, and the envelope passes 90% of its final
+  value first.
 - Band margin is the smaller of 2400 MHz less f(0.3 V) and f(1.5 V) less 2484 MHz at a code. band_coverage
   takes the worst of the codes on which the search can end, found by walking it from the MSB on the table
   at 0.9 V with both outcomes of every trial within one count of the threshold ("Real-number model"
