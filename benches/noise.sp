@@ -37,61 +37,14 @@ htap tank_current 0 v.xdut.xinductor.vtap 1
 * every low-frequency path in hertz, so that correlated sources add in amplitude
 bfm fm 0 v={kcontrol}*v(control)+{kcurrent}*v(tank_current)+{kvoff}*v(xdut.voff)
 
-* starting state: the tank nodes and every node that holds charge behind a capacitor or a weak bias
-.param start_tp=0.9 start_tn=0.7 start_tune=0.9 start_gp=0 start_gn=0 start_dp=0 start_dn=0 start_off=0
-+ start_var=0 start_p0=0 start_p1=0 start_p2=0 start_p3=0 start_n0=0 start_n1=0 start_n2=0 start_n3=0
-.ic v(xdut.tp)={start_tp} v(xdut.tn)={start_tn} v(vtune)={start_tune}
-+ v(xdut.xvaractor.gp)={start_gp} v(xdut.xvaractor.gn)={start_gn}
-+ v(xdut.xdivider.gate_p)={start_dp} v(xdut.xdivider.gate_n)={start_dn} v(xdut.voff)={start_off} v(xdut.vvar)={start_var}
-+ v(xdut.xbank.sp0)={start_p0} v(xdut.xbank.sp1)={start_p1} v(xdut.xbank.sp2)={start_p2} v(xdut.xbank.sp3)={start_p3}
-+ v(xdut.xbank.sn0)={start_n0} v(xdut.xbank.sn1)={start_n1} v(xdut.xbank.sn2)={start_n2} v(xdut.xbank.sn3)={start_n3}
+.ic v(xdut.tp)=0.9 v(xdut.tn)=0.7
 
 .control
 set num_threads=1
-set nodes = ( xdut.tp xdut.tn vtune xdut.xvaractor.gp xdut.xvaractor.gn xdut.xdivider.gate_p xdut.xdivider.gate_n xdut.voff xdut.vvar xdut.xbank.sp0 xdut.xbank.sp1 xdut.xbank.sp2 xdut.xbank.sp3 xdut.xbank.sn0 xdut.xbank.sn1 xdut.xbank.sn2 xdut.xbank.sn3 )
-set names = ( tp tn tune gp gn dp dn off var p0 p1 p2 p3 n0 n1 n2 n3 )
-save $nodes xdut.xinductor.np xdut.xinductor.nn control tank_current
-
-* operating point of the carrier run, the settling run's start apart from the kick
-op
-let values = vector(17)
-let node = 0
-repeat 17
-  let node = node + 1
-  let index = node - 1
-  set name = $nodes[$&node]
-  let values[index] = v($name)
-  let value = values[index]
-  alterparam start_$names[$&node] = $&value
-end
-setplot const
-let middle = op1.values
-destroy all
-
-* settling run from a 0.2 V differential kick, read where the differential inductor current peaks, as
-* the pushing deck does
-alterparam start_tp = 0.9
-alterparam start_tn = 0.7
-reset
-tran 20p 80n 0 20p
-let winding = v(xdut.tp) - v(xdut.xinductor.np) + v(xdut.xinductor.nn) - v(xdut.tn)
-meas tran snapshot when winding=0 fall=1 td=76n
-let values = vector(17)
-let node = 0
-repeat 17
-  let node = node + 1
-  let index = node - 1
-  set name = $nodes[$&node]
-  meas tran value find v($name) at=$&snapshot
-  let values[index] = value
-end
-setplot const
-let settled = tran1.values
-destroy all
+save xdut.tp xdut.tn control tank_current xdut.voff
 
 * carrier, then each path moved on its own: tuning, tank current, VOFF; 100 uA, 5% of the tank
-* current, because at ss_hot the frequency barely follows the current and 20 uA read no change. Every
-* run starts from the settled state, moved by the change of the operating point.
+* current, because at ss_hot the frequency barely follows the current and 20 uA read no change
 let step = 20e-12
 set tunes = ( 0.9 0.85 0.95 0.9 0.9 )
 set taps = ( 0 0 0 100u 0 )
@@ -108,40 +61,16 @@ repeat 5
   alterparam tap_extra = $taps[$&run]
   alterparam voff_extra = $voffs[$&run]
   reset
-  op
-  let node = 0
-  repeat 17
-    let node = node + 1
-    let index = node - 1
-    set name = $nodes[$&node]
-    let value = settled[index] + v($name) - middle[index]
-    alterparam start_$names[$&node] = $&value
-  end
-  destroy all
-  reset
-  tran $&step 43n 0 $&step
-
-  * eight spans of 32 cycles from 25 ns, averaged
-  let early = 0
-  let late = 0
-  let span = 0
-  repeat 8
-    let span = span + 1
-    let last = span + 32
-    meas tran edge when v(xdut.tp)=v(xdut.tn) rise=$&span td=25n
-    let early = early + edge
-    meas tran edge when v(xdut.tp)=v(xdut.tn) rise=$&last td=25n
-    let late = late + edge
-  end
-  meas tran edge1 when v(xdut.tp)=v(xdut.tn) rise=1 td=25n
-  meas tran edge40 when v(xdut.tp)=v(xdut.tn) rise=40 td=25n
-  meas tran mean_control avg v(control) from=$&edge1 to=$&edge40
-  meas tran mean_current avg v(tank_current) from=$&edge1 to=$&edge40
-  meas tran mean_voff avg v(xdut.voff) from=$&edge1 to=$&edge40
+  tran $&step 160n 0 $&step
+  meas tran edge1 when v(xdut.tp)=v(xdut.tn) rise=1 td=120n
+  meas tran edge41 when v(xdut.tp)=v(xdut.tn) rise=41 td=120n
+  meas tran mean_control avg v(control) from=$&edge1 to=$&edge41
+  meas tran mean_current avg v(tank_current) from=$&edge1 to=$&edge41
+  meas tran mean_voff avg v(xdut.voff) from=$&edge1 to=$&edge41
   let swing = v(xdut.tp) - v(xdut.tn)
-  meas tran peak max swing from=$&edge1 to=$&edge40
+  meas tran peak max swing from=$&edge1 to=$&edge41
   * trapezoidal integration at a fixed step h reads atan(pi f h) / (pi h) for a true f
-  let raw = 8 * 32 / (late - early)
+  let raw = 40 / (edge41 - edge1)
   let freq = tan(pi * raw * step) / (pi * step)
 
   * kept as vectors in the const plot, because a list of strings holds six digits, 10 kHz at the
