@@ -96,9 +96,9 @@ repeat 7
   end
   destroy all
   reset
-  tran 20p 43n 0 20p
+  tran 20p 58n 0 20p
 
-  * eight spans of 32 cycles from 25 ns, averaged: one span reads the step between neighbouring
+  * eight spans of 32 cycles from 40 ns, averaged: one span reads the step between neighbouring
   * supplies about five times less steadily
   let early = 0
   let late = 0
@@ -106,13 +106,13 @@ repeat 7
   repeat 8
     let span = span + 1
     let last = span + 32
-    meas tran edge when v(xdut.tp)=v(xdut.tn) rise=$&span td=25n
+    meas tran edge when v(xdut.tp)=v(xdut.tn) rise=$&span td=40n
     let early = early + edge
-    meas tran edge when v(xdut.tp)=v(xdut.tn) rise=$&last td=25n
+    meas tran edge when v(xdut.tp)=v(xdut.tn) rise=$&last td=40n
     let late = late + edge
   end
-  meas tran edge1 when v(xdut.tp)=v(xdut.tn) rise=1 td=25n
-  meas tran edge40 when v(xdut.tp)=v(xdut.tn) rise=40 td=25n
+  meas tran edge1 when v(xdut.tp)=v(xdut.tn) rise=1 td=40n
+  meas tran edge40 when v(xdut.tp)=v(xdut.tn) rise=40 td=40n
   meas tran compensating avg i(v.xdut.vm13) from=$&edge1 to=$&edge40
   let freq_mhz = 8 * 32 / (late - early) / 1e6
   let m13_ma = 1000 * compensating

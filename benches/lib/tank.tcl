@@ -17,7 +17,7 @@ namespace eval ::raiband::tank {
     # the settling run from the kick, and the settling of a point that starts from its state at another
     # supply
     variable settling 80e-9
-    variable settle 25e-9
+    variable settle 40e-9
 }
 
 # the macro with its drivers and loads, as the chain and pushing decks hold it
