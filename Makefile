@@ -117,25 +117,23 @@ timestep-compare: all
 	  --out build/timestep/$$bench > build/timestep/$$bench.log 2>&1; done
 	@grep -h -E '^(chain|pushing)' build/timestep/*.log
 
-# the steady-frequency benches beside the versions of $(KICKED) that started every point from a 0.2 V kick;
-# the kicked pushing deck prints its frequencies in full, where it printed six digits, and the kicked
-# tuning bench and the model bench's transistor runs use the library of that commit
+# the pushing deck and the model bench's supply points beside the versions of $(KICKED) that started every
+# point from a 0.2 V kick; the kicked pushing deck prints its frequencies in full, where it printed six digits
 KICKED := fbec972
 SETTLED_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
-SETTLED_BENCHES := pushing pushing_kicked tuning tuning_kicked tank_runs tank_runs_kicked
+SETTLED_BENCHES := pushing pushing_kicked model_supplies model_supplies_kicked
 
 settled-compare: all
 	mkdir -p build/settled/lib
 	git show $(KICKED):benches/pushing.sp | sed 's#\.\./spice#../../spice#; s/let freq = /let freq_mhz = /; s/echo freq_mhz = .*/print freq_mhz/' \
 	  > build/settled/pushing.sp
 	grep -q '^  print freq_mhz$$' build/settled/pushing.sp
-	git show $(KICKED):benches/tuning.tcl > build/settled/tuning.tcl
 	git show $(KICKED):benches/lib/tank.tcl > build/settled/lib/tank.tcl
 	cp benches/lib/measure.tcl benches/lib/ngspice.tcl build/settled/lib
-	cp benches/tank_runs.tcl build/settled
+	cp benches/model_supplies.tcl build/settled
 	-for bench in $(SETTLED_BENCHES); do signoff sim benches/settled.toml $$bench --corner $(SETTLED_CORNERS) \
 	  --samples 0 -j 1 --out build/settled/$$bench > build/settled/$$bench.log 2>&1; done
-	@grep -h -E '^(pushing|tuning|tank_runs)' build/settled/*.log
+	@grep -h -E '^(pushing|model_supplies)' build/settled/*.log
 
 # the model's parameters at tt for the logic bench, from the model bench's block simulations alone; the
 # rows of that bench are not measured in such a run, so signoff's exit status is not the test

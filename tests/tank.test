@@ -4,59 +4,58 @@ source [file join [file dirname [info script]] .. benches lib tank.tcl]
 
 # decks are kept instead of simulated, and every point reads 2400 MHz before correction
 proc ::raiband::ngspice::run_deck {folder name deck} {
-    lappend ::decks $deck
+    set ::deck $deck
     set count [regexp -all {print step_mhz} $deck]
     return [string repeat "step_mhz = 2.4e+03\n" $count]
 }
 
-proc sweep_decks {schedule} {
-    set ::decks {}
-    set measured [::raiband::tank::sweep folder test header netlist macro 1.8 $schedule]
-    return [list [llength $measured] [llength $::decks]]
+proc supplies {supplies} {
+    ::raiband::tank::supplies folder test header netlist macro 0 0.9 $supplies
 }
 
-# the tuning bench's pattern: each code from 0.3 V, then 0.9 V
-set tuning {{0 0 0.3 150e-9} {168e-9 0 0.9 50e-9} {236e-9 8 0.3 150e-9} {404e-9 8 0.9 50e-9}}
+test supplies-count {one frequency for every supply} -body {
+    llength [supplies {1.62 1.80 1.98}]
+} -result 3
 
-test parts-jump {a jump of code and tuning together starts a new part} -body {
-    llength [::raiband::tank::Parts $tuning]
-} -result 2
+test supplies-middle {the settling run is at the middle supply} -body {
+    supplies {1.62 1.80 1.98}
+    lindex [regexp -inline {\.param supply=\S+} $::deck] 0
+} -result {.param supply=1.80}
 
-test parts-code {code steps alone stay in one part} -body {
-    llength [::raiband::tank::Parts {{0 0 0.9 150e-9} {170e-9 1 0.9 45e-9} {233e-9 2 0.9 45e-9}}]
+test supplies-order {every supply in its turn, each from an operating point of its own} -body {
+    supplies {1.62 1.80 1.98}
+    regexp -all -inline {alterparam supply = \S+\nreset\nop} $::deck
+} -result [list "alterparam supply = 1.62\nreset\nop" "alterparam supply = 1.80\nreset\nop" \
+    "alterparam supply = 1.98\nreset\nop"]
+
+test supplies-start {each start is the settled state moved by the operating point's change} -body {
+    supplies {1.62 1.98}
+    regexp -inline {let value = settled\[16\] \+ v\(xdut.xbank.sn3\) - middle\[16\]\nalterparam start17} $::deck
+} -result "{let value = settled\[16\] + v(xdut.xbank.sn3) - middle\[16\]\nalterparam start17}"
+
+test supplies-wait {the cycles are read 40 ns after the start} -body {
+    supplies {1.62 1.98}
+    lsort -unique [regexp -all -inline {td=[0-9.e-]+} [string range $::deck [string first "alterparam supply" $::deck] end]]
+} -result {td=40e-9}
+
+test supplies-correction {each frequency is corrected for the 20 ps step} -body {
+    set measured [supplies {1.62 1.98}]
+    expr {abs([lindex $measured 1] - tan(acos(-1) * 2.4e9 * 20e-12) / (acos(-1) * 20e-12) / 1e6) < 1e-6}
 } -result 1
 
-test parts-tune {a tuning step alone stays in one part} -body {
-    llength [::raiband::tank::Parts {{0 8 0.3 150e-9} {170e-9 8 1.5 80e-9}}]
-} -result 1
-
-test sweep-count {one frequency for every row and one deck for every part} -body {
-    sweep_decks $tuning
-} -result {4 2}
-
-test sweep-first {the first row is read after the settling run, the second row keeps its own settle} -body {
-    sweep_decks $tuning
-    regexp -all -inline {td=[0-9.e-]+} [lindex $::decks 0]
-} -result {td=8e-8 td=8e-8 td=1.48e-7 td=1.48e-7}
-
-test sweep-shift {the later rows move up by the first row's saving} -body {
-    sweep_decks $tuning
-    regexp {vtune tune 0 pwl\(([^)]*)\)} [lindex $::decks 0] -> points
-    set points
-} -result {0 0.3 9.8e-8 0.3 9.81e-8 0.9}
-
-test sweep-correction {each frequency is corrected for the 20 ps step} -body {
-    set ::decks {}
-    set measured [::raiband::tank::sweep folder test header netlist macro 1.8 {{0 0 0.9 150e-9}}]
-    expr {abs([lindex $measured 0] - tan(acos(-1) * 2.4e9 * 20e-12) / (acos(-1) * 20e-12) / 1e6) < 1e-6}
-} -result 1
-
-test sweep-missing {a point that printed nothing fails the run} -body {
+test supplies-missing {a supply that printed nothing fails the run} -body {
     proc ::raiband::ngspice::run_deck {folder name deck} {
         return "step_mhz = 2.4e+03\n"
     }
-    ::raiband::tank::sweep folder test header netlist macro 1.8 $tuning
+    supplies {1.62 1.98}
 } -returnCodes error -match glob -result {*measured 1 of 2 steps}
+
+test supplies-garbled {a frequency that is not a number fails the run} -body {
+    proc ::raiband::ngspice::run_deck {folder name deck} {
+        return "step_mhz = 2.4e+03\nstep_mhz = nan\n"
+    }
+    supplies {1.62 1.98}
+} -returnCodes error -match glob -result {*measured 'nan' MHz}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -88,7 +88,7 @@ proc ::raiband::tank::Run {folder name deck count} {
     }
     set corrected {}
     foreach {-> freq} $found {
-        if {![string is double -strict $freq] || $freq <= 0} {
+        if {![string is double -strict $freq] || [regexp -nocase {nan|inf} $freq] || $freq <= 0} {
             error "$name measured '$freq' MHz"
         }
         lappend corrected [expr {[corrected_frequency [expr {$freq * 1e6}] $step] / 1e6}]
@@ -96,78 +96,48 @@ proc ::raiband::tank::Run {folder name deck count} {
     return $corrected
 }
 
-# the rows of a schedule split where the code and the tuning change together, each part a run of its own
-proc ::raiband::tank::Parts {schedule} {
-    set parts {}
-    set part {}
-    foreach row $schedule {
-        if {[llength $part]} {
-            lassign [lindex $part end] -> code tune
-            if {[lindex $row 1] != $code && [lindex $row 2] != $tune} {
-                lappend parts $part
-                set part {}
-            }
-        }
-        lappend part $row
-    }
-    lappend parts $part
-    return $parts
-}
-
-# Runs through a schedule of (time code tune settle) rows, with a frequency measured over 32 cycles in
-# each row once it has settled. A jump of code and tuning together starts a new run from the kick, and the
-# first row of every run waits the settling run's time in place of its own, the later rows keeping their
-# times relative to it.
+# one run through a schedule of (time code tune settle) rows, with a frequency measured over 32 cycles
+# in each row once it has settled
 proc ::raiband::tank::sweep {folder name header netlist macro vdd schedule} {
     variable step
-    variable settling
-    set measured {}
-    set number 0
-    foreach part [Parts $schedule] {
-        incr number
-        lassign [lindex $part 0] start previous_code previous_tune first_settle
-        set shift [expr {$start + $first_settle - $settling}]
-        set pwl(tune) "0 $previous_tune"
-        for {set bit 0} {$bit < 4} {incr bit} {
-            set pwl($bit) "0 [expr {($previous_code >> $bit) & 1 ? $vdd : 0}]"
-        }
-        set rows [list [list 0 $previous_code $previous_tune $settling]]
-        foreach row [lrange $part 1 end] {
-            lassign $row time code tune row_settle
-            set time [expr {$time - $shift}]
-            lappend rows [list $time $code $tune $row_settle]
-            set later [expr {$time + 1e-10}]
-            append pwl(tune) " $time $previous_tune $later $tune"
-            for {set bit 0} {$bit < 4} {incr bit} {
-                set from [expr {($previous_code >> $bit) & 1 ? $vdd : 0}]
-                set to [expr {($code >> $bit) & 1 ? $vdd : 0}]
-                append pwl($bit) " $time $from $later $to"
-            }
-            set previous_code $code
-            set previous_tune $tune
-        }
-        set end [expr {[lindex $rows end 0] + [lindex $rows end 3] + 18e-9}]
-
-        set deck "* tank sweep: $name, run $number\n.include $header\n.include $netlist\n.include $macro\n"
-        append deck "vsupply supply 0 $vdd\nrsupply supply vdd 0.5\n"
-        append deck "vtune tune 0 pwl($pwl(tune))\nrtune tune vtune 2k\n"
-        for {set bit 0} {$bit < 4} {incr bit} {
-            append deck "vcode$bit in$bit 0 pwl($pwl($bit))\n"
-        }
-        append deck [Macro] ".ic v(xdut.tp)=0.9 v(xdut.tn)=0.7\n"
-        append deck ".control\nset num_threads=1\nsave xdut.tp xdut.tn\ntran $step $end 0 $step\n"
-        set point 0
-        foreach row $rows {
-            set from [expr {[lindex $row 0] + [lindex $row 3]}]
-            append deck "meas tran first$point when v(xdut.tp)=v(xdut.tn) rise=1 td=$from\n"
-            append deck "meas tran last$point when v(xdut.tp)=v(xdut.tn) rise=33 td=$from\n"
-            append deck "let step_mhz = 32 / (last$point - first$point) / 1e6\nprint step_mhz\n"
-            incr point
-        }
-        append deck "rusage time\n.endc\n.end\n"
-        lappend measured {*}[Run $folder ${name}_$number $deck [llength $rows]]
+    set previous_code [lindex $schedule 0 1]
+    set previous_tune [lindex $schedule 0 2]
+    set pwl(tune) "0 $previous_tune"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set pwl($bit) "0 [expr {($previous_code >> $bit) & 1 ? $vdd : 0}]"
     }
-    return $measured
+    foreach row [lrange $schedule 1 end] {
+        lassign $row time code tune
+        set later [expr {$time + 1e-10}]
+        append pwl(tune) " $time $previous_tune $later $tune"
+        for {set bit 0} {$bit < 4} {incr bit} {
+            set from [expr {($previous_code >> $bit) & 1 ? $vdd : 0}]
+            set to [expr {($code >> $bit) & 1 ? $vdd : 0}]
+            append pwl($bit) " $time $from $later $to"
+        }
+        set previous_code $code
+        set previous_tune $tune
+    }
+    set end [expr {[lindex $schedule end 0] + [lindex $schedule end 3] + 18e-9}]
+
+    set deck "* tank sweep: $name\n.include $header\n.include $netlist\n.include $macro\n"
+    append deck "vsupply supply 0 $vdd\nrsupply supply vdd 0.5\n"
+    append deck "vtune tune 0 pwl($pwl(tune))\nrtune tune vtune 2k\n"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        append deck "vcode$bit in$bit 0 pwl($pwl($bit))\n"
+    }
+    append deck [Macro] ".ic v(xdut.tp)=0.9 v(xdut.tn)=0.7\n"
+    append deck ".control\nset num_threads=1\nsave xdut.tp xdut.tn\ntran $step $end 0 $step\n"
+    set point 0
+    foreach row $schedule {
+        set from [expr {[lindex $row 0] + [lindex $row 3]}]
+        append deck "meas tran first$point when v(xdut.tp)=v(xdut.tn) rise=1 td=$from\n"
+        append deck "meas tran last$point when v(xdut.tp)=v(xdut.tn) rise=33 td=$from\n"
+        append deck "let freq = 32 / (last$point - first$point) / 1e6\necho step_mhz = \$&freq\n"
+        incr point
+    }
+    append deck "rusage time\n.endc\n.end\n"
+    return [Run $folder $name $deck [llength $schedule]]
 }
 
 # The frequency at each supply, over eight spans of 32 cycles averaged, every supply starting from the
