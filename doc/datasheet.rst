@@ -142,18 +142,26 @@ the start-up row gives the time to 90% of its final amplitude after a 100 ns ram
 Calibration
 ~~~~~~~~~~~
 
-Calibration runs with VTUNE held at 0.9 V. After rst_n rises, raiband_cal first waits until FDIV has
-toggled for four reference cycles, so that a tank that is still starting never reads as slow. It then
-decides the bits from the MSB down. For each bit it sets the trial code, waits one reference cycle and
-counts FDIV edges over 16 reference cycles (0.5 us), in which one count is worth 32 MHz at the tank. The
-bit is kept when the count is at least 76, that is when the tank runs at 2432 MHz or above. The picked
-code therefore has its frequency at 0.9 V between 2400 MHz and 2432 MHz plus one bank step. A bit takes 18
-reference cycles, and with reset released at the end of a 100 ns supply ramp calibration ends about
-2.64 us after the ramp started. done then rises and the counter's clock is gated off. The code holds until
-the next reset, and a new calibration is started by taking rst_n low again.
+Calibration runs with VTUNE held at 0.9 V. After rst_n rises, raiband_cal first waits until FDIV has toggled
+for four reference cycles. It then decides the bits from the MSB down. For each bit it sets the trial code,
+waits one reference cycle and counts FDIV edges over 16 reference cycles (0.5 us), in which one count is
+worth 32 MHz at the tank. The bit is kept when the count is at least 76, that is when the tank runs at 2432
+MHz or above. The picked code therefore has its frequency at 0.9 V between 2400 MHz and 2432 MHz plus one
+bank step. A bit takes 18 reference cycles, and with reset released at the end of a 100 ns supply ramp
+calibration ends about 2.64 us after the ramp started. done then rises and the counter's clock is gated off.
+The code holds until the next reset, and a new calibration is started by taking rst_n low again.
 
 If FDIV does not toggle within 128 reference cycles of reset, the search is skipped, the code stays at
 4'b1000 and done rises.
+
+The static CML divider runs free while its input is at rest, so FDIV toggles from the divider alone
+before the tank starts, and also when the tank never starts. Neither the wait nor the timeout therefore
+shows that the tank runs. What keeps the first counting window after the start-up is the logic's fixed
+latency after rst_n rises: the reset synchroniser, the synchroniser of the counter's clock gate, the
+activity detector's sampling stages and its four-cycle streak, eight to nine reference cycles in all
+(250 to 290 ns) by the RTL. With rst_n released at the end of the supply ramp, as the whole-circuit
+bench releases it, a tank that meets the start-up row's 200 ns has reached 90% of its amplitude before
+the first window opens.
 
 Tuning
 ~~~~~~

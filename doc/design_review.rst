@@ -38,9 +38,11 @@ that will.
      - Reset released at the end of the supply ramp opens the first window before the tank runs, clears
        bit 3 and ends near 2.59 GHz at ff.
      - high
-     - The search starts after an FDIV activity detector has seen toggles for four reference cycles. A dead
-       FDIV ends on code 8 with done asserted after a timeout.
-     - logic bench cases with FDIV late and dead, and the whole bench
+     - The first window opens eight to nine reference cycles after reset release, through the
+       synchronisers, the activity detector's sampling and its four-cycle streak, after a tank that meets
+       the start-up row. The divider runs free before the tank starts, so the detector sees FDIV, not the
+       tank. A dead FDIV ends on code 8 with done asserted after a timeout.
+     - logic bench cases with FDIV late and dead, the whole bench, and the startup row
    * - R4
      - M13 with its gate at VDD has a slope that follows electron mobility while the tail's follows the tail
        current, so a trim at tt leaves about the uncompensated slope at ss_cold and ff_hot.

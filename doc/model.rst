@@ -48,7 +48,10 @@ rate that the pair's small-signal conductance leaves over the tank loss::
     t_start = bias_start_s + ln(0.9 A / SEED_V) / sigma
 
 With sigma at or below zero the tank never starts. The model then reports a negative start-up delay, prints
-a message when power_good rises, and keeps FDIV low. Phase noise at an offset df follows Leeson's form::
+a message when power_good rises, and keeps FDIV low. Here the model differs from the macro, whose static
+CML divider runs free while its input is at rest: the macro's FDIV toggles before the tank starts and also
+when the tank never starts. raiband_cal's activity timeout is therefore reached on the model's dead tank,
+but on the macro only when FDIV itself is dead. Phase noise at an offset df follows Leeson's form::
 
     L(df) = 10 log10(2 NOISE_FACTOR k T / P (f / (2 Q df))^2),  P = A^2 / (2 R_d),  Q = R_d sqrt(C_d / L)
 
@@ -163,6 +166,19 @@ table has tune_count rows, numbered from 0, of ``tune_v_I``, ``varactor_lo_f_I``
 
 ``tests/cases/raiband_vco_model_example.params`` holds hand-written values near the tank at tt. They come
 from no simulation, and serve the tests alone.
+
+``model/raiband_vco_tt.params`` is written by ``make model-params`` from the model bench's parameters stage
+at tt, and its second line names that run. Its supply and temperature terms (supply_f_per_v, pair_s_per_v,
+temp_f_per_k and pair_s_per_k) are linear slopes from the file's corner, taken between 1.62 and 1.98 V and
+over a single step of 20 C, and the model extrapolates them to any other vdd and temp_c. The tt file
+therefore keeps the 1% of the model_agreement row near tt, 1.8 V and 27 C, where the model bench's own
+parameters are this file. Away from that point the error grows with the code. On the tt process at 1.62 V
+and -40 C the tt file read 0.13% high at code 0 and 0.975% high at code 15, at the edge of the 1%, where
+parameters from block simulations at that corner kept every code within 0.49% (``signoff sim`` of the model
+bench at a corner of the tt process, 1.62 V and -40 C, on a copy of the configuration, 2026-12-21, on the
+design of commit 6780204). A simulation at another supply and temperature therefore takes its parameters
+from the block simulations there: the model bench with ``-D stage=parameters`` at a corner of that supply
+and temperature writes them to ``model.params`` in its run folder.
 
 Model bench
 -----------
@@ -282,7 +298,8 @@ Records
 
 Three records are too long for CI and run on the model at the committed tt parameters. ``make
 model-records`` writes them into ``doc/records``, each file headed by the line that says how it was made.
-The results below come from its run of 2026-12-20 on the parameters committed in ee36161.
+The results below come from its run of 2026-12-21 at commit 1f21467, on the parameters of the ``make
+model-params`` run of commit 89df40c.
 
 .. list-table::
    :header-rows: 1
@@ -292,14 +309,15 @@ The results below come from its run of 2026-12-20 on the parameters committed in
      - Result at tt
    * - ``model_curve.txt``
      - f at every code against VTUNE from 0.3 to 1.5 V in 0.05 V steps
-     - every code rises across the window, from 2172 MHz (code 15 at 0.3 V) to 2959 MHz (code 0 at 1.5 V)
+     - every code rises across the window, from 2171 MHz (code 15 at 0.3 V) to 2956 MHz (code 0 at 1.5 V)
    * - ``model_pushing.txt``
      - f at every code at 0.9 V against VDD from 1.62 to 1.98 V in 0.06 V steps, with each code's worst slope
-     - at most 1.99 MHz/V, at code 0, and less at higher codes, where the varactors hold a smaller share
+     - at most 2.63 MHz/V, at code 0, and less at higher codes, where the varactors hold a smaller share
    * - ``model_temperature.txt``
      - calibration from reset at -40 to 85 C in 5 C steps, with the picked code, its settling time, f at
        0.9, 0.3 and 1.5 V and the band margin
-     - code 8, or 9 where code 8 lies in the counter's uncertain zone, 2.64 us, margin 75.7 MHz or more
+     - code 7 from -40 to 15 C and code 8 above, or 9 at 45 and 50 C where code 8 lies in the counter's
+       uncertain zone, 2.61 us, margin 53.4 MHz or more
 
 The block simulations drive the tank nodes at 0.8 and 1.2 V, which bracket the transistors' amplitude at
 most codes and corners. Below 0.8 V the model extrapolates. A trial run of the model bench at ss_cold with
@@ -310,9 +328,8 @@ Far outside the bracket the conductances no longer describe the pair. Under the 
 extrapolated its amplitude well below 0.8 V, found no start at code 8 (``signoff sim`` of the model bench
 on a patched copy at ss_cold, 2026-12-20).
 
-The model's temperature terms are the slopes of a single step of 20 C from the block simulations' corner,
-so the temperature record extrapolates them linearly over the whole range. The supply terms come from
-1.62 and 1.98 V in the same way.
+The temperature record runs the tt file at 1.8 V from -40 to 85 C, so away from 27 C it rests on the
+extrapolated temperature terms of "Parameter file", and its cold end most of all.
 
 Tests
 -----

@@ -110,7 +110,7 @@ everything that failed stands in `signoff/pending`, which CI prints with the res
 | `make pushing-compare` | static and fast pushing at ss_cold, tt and ff_hot with and without M13, from a copy of the netlists |
 | `make startup-mismatch`, `make pushing-fast-mismatch` | the start-up and the fast pushing over the ten fixed mismatch samples at ss_cold |
 | `make fold-sweep` | the tuning bench with its full 0.1 V sweep at codes 0, 8 and 15 |
-| `make model-params` | model/raiband_vco_tt.params, the model's parameters from the model bench's block simulations at tt |
+| `make model-params` | model/raiband_vco_tt.params, the model's parameters from the model bench's block simulations at tt. They keep the model within 1% of the transistors near tt, 1.8 V and 27 C. At 1.62 V and -40 C their supply and temperature slopes, extrapolated, bring the highest codes to the edge of the 1%, so another supply and temperature take parameters from the model bench's parameters stage at that corner ("Real-number model", "Parameter file") |
 | `make model-tables` | the model's tuning curve at every code, pushing at every code and calibration from -40 to 85 C, into build/model |
 | `make flow` | raiband_cal through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners |
 | `make datasheet`, `make plots` | the datasheet's tables, the results table below and the datasheet's plots, from the signoff run in build/signoff/raiband |
