@@ -146,10 +146,13 @@ Calibration runs with VTUNE held at 0.9 V. After rst_n rises, raiband_cal first 
 for four reference cycles. It then decides the bits from the MSB down. For each bit it sets the trial code,
 waits one reference cycle and counts FDIV edges over 16 reference cycles (0.5 us), in which one count is
 worth 32 MHz at the tank. The bit is kept when the count is at least 76, that is when the tank runs at 2432
-MHz or above. The picked code therefore has its frequency at 0.9 V between 2400 MHz and 2432 MHz plus one
-bank step. A bit takes 18 reference cycles, and with reset released at the end of a 100 ns supply ramp
-calibration ends about 2.64 us after the ramp started. done then rises and the counter's clock is gated off.
-The code holds until the next reset, and a new calibration is started by taking rst_n low again.
+MHz or above. Where every count is read without error, the picked code therefore has its frequency at 0.9 V
+between 2400 MHz and 2432 MHz plus one bank step. A trial within one count of the threshold can read either
+way, which widens that range by up to one count, 32 MHz, at either end, as the calibration-error table
+shows. A bit takes 18 reference cycles, and with reset released at the end of a 100 ns supply ramp
+calibration ends about 2.6 us after the ramp started, as the calibration row gives. done then rises and the
+counter's clock is gated off. The code holds until the next reset, and a new calibration is started by
+taking rst_n low again.
 
 If FDIV does not toggle within 128 reference cycles of reset, the search is skipped, the code stays at
 4'b1000 and done rises.

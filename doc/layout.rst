@@ -101,8 +101,7 @@ started at 13:16 UTC the same day.
      - 6.09 mA
      - 6.06 mA
 
-Start-up at ss_cold keeps only 6 ns of the 200 ns limit on the drawn core. The runs do not separate its
-causes. The candidates are the extra wiring capacitance on the tank nodes, which slows the growth from
-noise where the pair has its least current, and the bias block's 7.2 pF of wiring, most of it under the MIM
-arrays, which can slow the bias's own start. A wider margin would need more pair current at start-up or
-less capacitance on the bias nets.
+In that run start-up at ss_cold kept only 6 ns of the 200 ns limit. The cause was C7, the PBIAS filter
+capacitor, which the supply ramp carried up with VDD and which held the tail off for about 150 ns after the
+ramp. C7 is now half its size with R9 twice as long (see the note "Start-up held back by the PBIAS filter
+capacitor"), and the datasheet gives the start-up of the design as it stands.
