@@ -154,8 +154,7 @@ model-params: all
 	-signoff sim signoff/raiband.toml model --corner tt -D stage=parameters --out build/model/params \
 	  > build/model/params.log 2>&1
 	grep -q '^parameters = ' build/model/params/spec/model/tt/command.log
-	run="make model-params run of commit $$(git describe --always --dirty) on $$(date -u +%Y-%m-%d)"; \
-	{ head -1 build/model/params/spec/model/tt/model.params; echo "# $$run"; \
+	{ head -1 build/model/params/spec/model/tt/model.params; echo "# make model-params $(CHECKOUT_RUN)"; \
 	  tail -n +2 build/model/params/spec/model/tt/model.params; } > model/raiband_vco_tt.params
 
 # the tuning bench with its full 0.1 V sweep at codes 0, 8 and 15
