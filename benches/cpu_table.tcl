@@ -26,6 +26,10 @@ proc ::raiband::cpu::parse_record {line} {
             set deck $word
         }
     }
+    # ngspice's vlnggen builds the logic's d_cosim library from Verilog, which is CPU of the build
+    if {$deck eq "" && [lindex $arguments 0] eq "vlnggen"} {
+        set deck vlnggen
+    }
     if {$deck eq ""} {
         error "a CPU record names no deck: '$line'"
     }
@@ -34,6 +38,9 @@ proc ::raiband::cpu::parse_record {line} {
 
 # the configuration, and the bench or fault, that a deck's run folder belongs to
 proc ::raiband::cpu::classify {deck} {
+    if {$deck eq "vlnggen"} {
+        return [list build "vlnggen, the logic's d_cosim library"]
+    }
     if {[regexp {/signoff/([^/]+)/spec/([^/]+)/} $deck -> config bench]} {
         return [list $config $bench]
     }

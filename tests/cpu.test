@@ -22,6 +22,10 @@ test record-no-deck {ngspice run on no deck} -body {
     parse_record "1.0 1.0 0 -v"
 } -returnCodes error -match glob -result {a CPU record names no deck*}
 
+test record-vlnggen {ngspice's vlnggen builds the d_cosim library from Verilog, with no deck} -body {
+    classify [dict get [parse_record "18.29 18.74 0 vlnggen -- --top-module top ../../rtl/top.sv"] deck]
+} -result {build {vlnggen, the logic's d_cosim library}}
+
 test classify-bench {a spec run belongs to its bench} -body {
     classify $spec/pushing/ss_cold_sample_3/run.sp
 } -result {raiband pushing}
