@@ -13,14 +13,15 @@ LVS and one row on the block alone.
 Benches
 -------
 
-Steady-frequency benches start from the operating point with a differential kick of 0.2 V and measure once
-the frequency has settled. They run at a fixed 20 ps step and correct every frequency for trapezoidal
-integration (see the note on the time step), and ``make timestep-compare`` checks that against a 5 ps step.
-Benches other than whole hold DONE low through a kit buffer, so the filters are bypassed. Their resistors
-carry no current, so the operating point is the one after calibration, and the filters' time constants of
-8 to 40 us stay out of runs of a few hundred nanoseconds. The time of a run is its wall time, from the first
-to the last file of its run folder, in the CI run of commit 717b137 that started on 2026-12-20 at 17:06 UTC on
-8 cores. CPU time was not recorded separately, so these are upper bounds of it where runs shared cores.
+Steady-frequency benches run at a fixed 20 ps step and correct every frequency for trapezoidal integration
+(see the note on the time step), and ``make timestep-compare`` checks that against a 5 ps step. The
+pushing bench and the model bench's supply points settle once from a kick and start every supply point
+from that settled state, moved by the change of the operating point (see the note on the settled start).
+The other steady-frequency runs start from the operating point with a differential kick of 0.2 V and
+measure once the frequency has settled. Benches other than whole and pushing_fast hold DONE low through a
+kit buffer, so the filters are bypassed. Their resistors carry no current, so the operating point is the
+one after calibration, and the filters' time constants of 8 to 40 us stay out of runs of a few hundred
+nanoseconds. The CPU time of each bench is in "Run time" below.
 
 .. list-table::
    :header-rows: 1
@@ -29,87 +30,87 @@ to the last file of its run folder, in the CI run of commit 717b137 that started
      - Circuit and stimulus
      - Rows
      - Simulated
-     - CPU of a run
    * - model
      - block simulations (tank, varactor, bank and divider each on tank nodes of its own, driven in
        antiphase at 2.44 GHz and 0.8 and 1.2 V about the centre tap, with the bias block), the bias's start
        after a 100 ns ramp, then raiband_vco at every code at 0.9 V in one transient, at code 0 and 0.9 V at
-       1.62, 1.80 and 1.98 V, and at the picked code at 0.3 and 1.5 V; the model runs at the same corner on
-       the parameters of the block simulations
+       1.62, 1.80 and 1.98 V, and at 0.3 and 1.5 V at the lowest and highest code the search can end on,
+       each in a run of its own; the model runs at the same corner on the parameters of the block simulations
      - band_coverage, calibration_model, model_agreement
-     - 2.5 us
-     - 11.6 to 12.7 min
+     - about 2.5 us
+   * - model_blocks
+     - the model bench's block simulations and the bias's start, then the model alone, at tt
+     - model_coverage
+     - the model row's block simulations
    * - tuning
      - raiband_vco at codes 0, 8 and 15, VTUNE at 0.3 and 0.9 V and in 0.1 V steps from 1.1 to 1.5 V in one
        transient; ``make fold-sweep`` runs every 0.1 V step
      - tuning_rises
      - 1.7 us
-     - 5.6 to 7.2 min
    * - whole
      - raiband_vco with raiband_cal in d_cosim, kit cells on every logic pin, 100 ns supply ramp, reset
        released at its end, DONE from the logic, then VTUNE at 0.3 and 1.5 V with DONE low again
      - calibration, calibration_band, filters_at_done
      - 3.2 us
-     - 16.5 min
    * - pushing
-     - raiband_vco at code 0 and 0.9 V, seven supply points from 1.62 to 1.98 V, each from its own operating
-       point, with M13's current at each point
+     - raiband_vco at code 0 and 0.9 V, seven supply points from 1.62 to 1.98 V, each started from one
+       settled state, with M13's current at each point
      - pushing, pushing_mismatch
-     - 7 x 120 ns
-     - 2.6 to 3.6 min
+     - 80 ns and 7 x 58 ns
+   * - pushing_fast
+     - raiband_vco at code 0 and 0.9 V, a 50 mV supply step in 10 ns with DONE raised after the tank has
+       settled and with DONE low, each beside the same run without the step; an ``.ac`` of the paths with
+       DONE high
+     - pushing_fast
+     - 4 x 340 ns
    * - startup
      - raiband_vco at code 8 after a 100 ns supply ramp, with seeded thermal noise across the tank
      - startup
      - 500 ns
-     - 1.6 to 2.2 min
    * - chain
      - raiband_vco at code 0 and 1.5 V, code 15 and 0.3 V, code 8 and 0.9 V
      - divide_ratio, current
      - 3 x 160 ns
-     - 1.2 to 1.5 min
    * - noise
      - raiband_vco at code 0, five transients for the carrier and the sensitivities to the control voltage,
        the tank current and VOFF, then ``.noise`` at the operating point with DONE high
      - phase_noise
      - 5 x 160 ns
-     - 2.4 to 2.7 min
    * - bias_start
      - two raiband_bias with the tank and divider as DC loads, 10 us and 100 ns ramps
      - bias_startup
      - 15 us
-     - 13 to 16 s
    * - bias_loop
      - raiband_vco with the bias block's loop cut at the gate of M2, ``.ac``
      - bias_loop
      - none
-     - 2 to 4 s
    * - logic
      - Verilator bench of raiband_cal around raiband_vco_model at its tt parameters, Icarus reset test
      - logic_bench, logic_reset
      - none
-     - 1 s, 30 s with its build
    * - flow
      - raiband_cal through the stock OpenROAD flow on sky130hd, OpenSTA at the slow and fast Liberty with
        the routed parasitics and a 5% derate, and the routed netlist through the reset test in Icarus
      - flow_routing, flow_slack_slow, flow_slack_fast, flow_gate_reset
      - none
-     - 3.4 min
 
-The runs of the spec stage add up to about 214 minutes: model 59, pushing 76 over its 25 runs (five corners
-and ten mismatch samples at each of tt and ss_cold), tuning 31, whole 16.5, noise 12, startup 9, chain 6 and
-flow 3.4. The planted faults add about 47 minutes, 46 of them for the model bench at five corners under the
-inductor fault (9.0 to 9.6 min a run). That CI run, on a fresh clone with 8 cores, took 62 min from start to
-its last verdict for the whole of ``.ci/run``: the build with drawing, extraction and reduction of the four
-blocks, the tests, the spec stage of the macro's configuration (32.5 min), its planted faults (27.7 min, run
-after the spec stage), and the four drawn blocks' own configurations with their DRC, LVS and rows (about
-2 min). The whole bench, the longest single run, starts only after the model and pushing runs have taken
-their cores. Earlier runs of the same day, before the model and the flow, took 38.1 and 40.3 min for about
-199 minutes of runs.
+Run time
+--------
 
-CI was not run on a machine with fewer cores. The total of about 266 minutes of runs, with the build,
-divided by the cores estimates about 90 min on three cores and about 135 min on two, which is over CI's
-limit of 120 min. Two cores are therefore not enough for this CI. The model bench and its fault take 105 of
-those minutes, and the pushing bench's mismatch runs 60.
+The table below is the CPU time of every ngspice run in the CI run of commit 34ef832 on a fresh clone with an
+empty HOME and 8 cores, started on 2026-12-21 at 12:22 UTC, recorded with ``benches/cpu`` first on PATH and
+tabled by ``make cpu-table``. The whole of ``.ci/run`` took 37.9 min of wall time, and ``time`` gave it
+229.4 min of user and 1.7 min of system CPU, which counts the builds, the tests, the flow, DRC and LVS with
+the simulations. The spec stage of the macro's configuration took 31.5 min of wall time and its planted
+faults 3.9 min.
+
+.. include:: tables/cpu.rst
+
+The simulations add up to 221.3 CPU-minutes, over the budget of 200 that lets CI end inside 120 minutes on
+two cores. The whole run's 231 CPU-minutes would take at least 115.5 min on two cores, which leaves 4.5 min
+for the time in which a single run holds up the rest. CI was not run on a machine with fewer cores. The
+model bench (58.6 min over its 30 runs), the pushing bench with its twenty mismatch samples (48.5 min) and
+the tuning bench (31.6 min) take most of it. The overrun stands in the pending list.
 
 Planted faults
 --------------
