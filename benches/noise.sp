@@ -9,7 +9,7 @@ vtune tune_source 0 dc {tune} ac 0
 * the loop filter's noise belongs to the loop, so its resistance is kept and its noise is not
 rtune tune_source vtune 2k noisy=0
 
-* code 0, where the varactors take the largest share of the tank and every FM term is largest
+* code 0, where the varactors take the largest share of the tank
 xdrive0 0 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
 xdrive1 0 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
 xdrive2 0 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2

@@ -7,8 +7,8 @@ rsupply supply vdd 0.5
 vtune tune 0 0.9
 rtune tune vtune 2k
 
-* code 0 from the calibration logic's output cells: the varactors' largest share of the tank bounds every
-* code that calibration can pick
+* code 0 from the calibration logic's output cells: the varactors' largest share of the tank, though not
+* the largest pushing at every corner (at ff_hot the codes that calibration picks push more)
 xdrive0 0 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
 xdrive1 0 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
 xdrive2 0 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2

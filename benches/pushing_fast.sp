@@ -9,7 +9,7 @@ rsupply supply vdd 0.5
 vtune tune 0 0.9
 rtune tune vtune 2k
 
-* code 0, where the varactors' share of the tank, and with it every path from the supply, is largest
+* code 0, where the varactors' share of the tank is largest
 xdrive0 0 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
 xdrive1 0 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
 xdrive2 0 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2

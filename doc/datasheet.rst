@@ -197,6 +197,9 @@ with the divider as its schematic, the same with the calibration logic's RTL in 
 RTL alone or the routed netlist of the logic. A drawn block's own row simulates that block's extraction
 alone.
 
+The pushing row is taken at code 0, and at ff_hot the codes that calibration picks push more than code 0,
+so there the row does not bound them.
+
 .. include:: tables/conditions.rst
 
 .. include:: tables/performance.rst

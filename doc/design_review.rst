@@ -105,6 +105,7 @@ that will.
      - Pushing and noise judged at code 8, which most corners never pick, read 9.3 MHz/V at ss_hot at code 5.
      - high
      - Pushing and the noise estimate run at code 0, where the varactors' share of the tank is largest.
+       That is not the largest pushing at every corner: at ff_hot the picked codes push more.
      - pushing, pushing_mismatch and phase_noise rows
    * - Q6
      - CI took 462 CPU-minutes on the first cut and had no room for the drawn core.

@@ -151,8 +151,10 @@ Measurements
 The procedures that turn simulated values into figures are in ``benches/lib/measure.tcl`` and are tested
 by ``tests/measure.test`` with known answers, both orders of unequal values and missing or garbled input.
 
-- Pushing is the largest absolute slope between neighbouring supply points, 0.06 V apart, at code 0, where
-  the varactors' share of the tank, and with it every path from the supply to the frequency, is largest.
+- Pushing is the largest absolute slope between neighbouring supply points, 0.06 V apart, and the row is
+  taken at code 0, where the varactors' share of the tank is largest. Code 0 does not have the largest
+  pushing at every corner: at ff_hot the codes that calibration picks push more, so there the row does not
+  bound them.
   The end-to-end slope is printed beside it and gates nothing, because a curved response can have a flat
   end-to-end slope.
 - Fast pushing is the frequency's change per volt of a 50 mV supply step in 10 ns toward 1.8 V (up at
